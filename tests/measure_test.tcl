@@ -1,0 +1,154 @@
+# Known-answer tests of benches/lib/measure.tcl
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
+
+set passed 0
+set failed 0
+set cases [file join [file dirname [info script]] cases]
+
+proc check {name script expected {tolerance 1e-9}} {
+    global passed failed
+    if {[catch {uplevel 1 $script} result]} {
+        puts "FAIL $name: error $result"
+        incr failed
+        return
+    }
+    if {[string is double -strict $expected]} {
+        set ok [expr {abs($result - $expected) <= $tolerance}]
+    } else {
+        set ok [expr {$result eq $expected}]
+    }
+    if {$ok} {
+        puts "pass $name"
+        incr passed
+    } else {
+        puts "FAIL $name: got $result, expected $expected"
+        incr failed
+    }
+}
+
+proc check_error {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} result] && [string match $pattern $result]} {
+        puts "pass $name"
+        incr passed
+    } else {
+        puts "FAIL $name: expected an error matching '$pattern', got '$result'"
+        incr failed
+    }
+}
+
+# Synthetic ramp: input rises 0 to 40 mV over 40 us then falls back;
+# out rises when the input passes 26 mV and falls when it drops below 14 mV.
+proc ramp_table {rise_at fall_at} {
+    set times {}
+    set inputs {}
+    set references {}
+    set outputs {}
+    set state 0
+    for {set i 0} {$i <= 800} {incr i} {
+        set time [expr {$i * 1e-7}]
+        if {$i <= 400} {
+            set input [expr {0.3 + $i * 1e-4}]
+        } else {
+            set input [expr {0.3 + (800 - $i) * 1e-4}]
+        }
+        set differential [expr {$input - 0.3}]
+        if {$state == 0 && $differential >= $rise_at} { set state 1 }
+        if {$state == 1 && $differential <= $fall_at} { set state 0 }
+        lappend times $time
+        lappend inputs $input
+        lappend references 0.3
+        lappend outputs [expr {$state * 1.2}]
+    }
+    return [dict create time $times inp $inputs inn $references out $outputs]
+}
+
+# Trip points
+set table [ramp_table 0.026 0.014]
+set result [measure::trips $table inp inn out 0.6]
+check trips_rise {dict get $result rise} 0.026 1.1e-4
+check trips_fall {dict get $result fall} 0.014 1.1e-4
+check trips_midpoint {dict get $result midpoint} 0.020 1.1e-4
+check trips_hysteresis {dict get $result hysteresis} 0.012 2.2e-4
+
+# Swapped edges give a negative hysteresis, never a positive one
+set swapped [dict create time [dict get $table time] inp [dict get $table inp] inn [dict get $table inn] \
+    out [lmap v [dict get $table out] {expr {1.2 - $v}}]]
+check trips_swapped_edges {expr {[dict get [measure::trips $swapped inp inn out 0.6] hysteresis] < 0}} 1
+
+# A comparator that never switches has no trip point
+set flat [dict create time {0 1e-6 2e-6} inp {0.3 0.31 0.32} inn {0.3 0.3 0.3} out {0 0 0}]
+check_error trips_no_edge {measure::trips $flat inp inn out 0.6} "*no rise edge*"
+
+# Decisions: segments of +30 mV, -30 mV, +300 mV, with one wrong answer
+set decision_table [dict create \
+    time {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6} \
+    inp  {0.33 0.33 0.27 0.27 0.6 0.6 0.301 0.301} \
+    inn  {0.3 0.3 0.3 0.3 0.3 0.3 0.3 0.3} \
+    out  {1.2 1.2 0.0 1.2 1.2 1.2 0.0 0.0}]
+set result [measure::decisions $decision_table inp inn out 0.6 0.005 0]
+check decisions_checked {dict get $result checked} 3
+check decisions_wrong {dict get $result wrong} 1
+check decisions_start {dict get [measure::decisions $decision_table inp inn out 0.6 0.005 4.5e-6] checked} 1
+check_error decisions_none {measure::decisions $decision_table inp inn out 0.6 0.5 0} "*no decision*"
+
+# Delay: input crosses its level at 1.5 us, out rises through 0.6 V at 1.6 us
+set delay_table [dict create time {0 1e-6 2e-6 3e-6} inp {0.25 0.25 0.35 0.35} out {0 0 0.4 1.2}]
+check delay_known {measure::delay $delay_table inp 0.30 out 0.6 0} 0.75e-6 1e-12
+set late [dict create time {0 1e-6 2e-6 3e-6} inp {0.25 0.25 0.35 0.35} out {0 0 0 0}]
+check_error delay_no_output {measure::delay $late inp 0.30 out 0.6 0} "*does not rise*"
+
+# Average: a current of 10 uA then 30 uA, each for 1 us
+set power_table [dict create time {0 1e-6 1e-6 2e-6} i {10e-6 10e-6 30e-6 30e-6}]
+check average_half {measure::average $power_table i 0 2e-6} 20e-6 1e-12
+check average_window {measure::average $power_table i 1.5e-6 2e-6} 30e-6 1e-12
+check_error average_uncovered {measure::average $power_table i 0 3e-6} "*not covered*"
+
+# Worst picks the largest magnitude in either order
+check worst_forward {lindex [measure::worst {0.2 -0.9 0.5}] 0} 0.9
+check worst_reverse {lindex [measure::worst {0.5 -0.9 0.2}] 0} 0.9
+check worst_index {lindex [measure::worst {0.5 0.2 -0.9}] 1} 2
+check_error worst_empty {measure::worst {}} "*nothing*"
+
+# Loop gain: a one-pole loop T = 100 / (1 + j f / 1 kHz) has its unity-gain
+# frequency near 100 kHz and a phase margin near 90.6 degrees. A second pole
+# at 78.6 kHz moves the unity-gain frequency to 73.2 kHz and leaves 47.8
+# degrees (worked out apart from this code on a fine grid).
+proc one_pole {frequencies second} {
+    set gains {}
+    foreach f $frequencies {
+        set first [measure::complex_divide {100.0 0.0} [list 1.0 [expr {$f / 1e3}]]]
+        if {$second > 0} {
+            set first [measure::complex_divide $first [list 1.0 [expr {$f / $second}]]]
+        }
+        lappend gains $first
+    }
+    return $gains
+}
+set frequencies {}
+for {set k 0} {$k <= 400} {incr k} {
+    lappend frequencies [expr {10.0 * pow(10.0, $k / 50.0)}]
+}
+set margin [measure::phase_margin $frequencies [one_pole $frequencies 0]]
+check loop_ugf {expr {[dict get $margin ugf] / 1e3}} 99.995 0.2
+check loop_single_pole {dict get $margin phase_margin} 90.57 0.2
+set margin [measure::phase_margin $frequencies [one_pole $frequencies 78.6e3]]
+check loop_two_poles {dict get $margin phase_margin} 47.83 0.2
+check loop_two_poles_ugf {expr {[dict get $margin ugf] / 1e3}} 73.18 0.3
+
+# Double injection recovers T from the two return ratios of a known loop:
+# with T = 4, a source-side ratio of 0.25 gives tv = T (1 + 0.25) + 0.25
+# and ti = T (1 + 1/0.25) + 1/0.25.
+set tv [list [list [expr {4.0 * 1.25 + 0.25}] 0.0]]
+set ti [list [list [expr {4.0 * 5.0 + 4.0}] 0.0]]
+check loop_double_injection {lindex [lindex [measure::loop_gain $tv $ti] 0] 0} 4.0 1e-9
+
+# Table reading: good file, missing file, garbled value, short row
+check table_read {llength [measure::column [measure::read_table [file join $cases table_good.txt]] v(out)]} 3
+check_error table_missing {measure::read_table [file join $cases no_such_file.txt]} "*cannot read*"
+check_error table_garbled {measure::read_table [file join $cases table_garbled.txt]} "*not a number*"
+check_error table_short {measure::read_table [file join $cases table_short_row.txt]} "*expected 3*"
+check_error table_no_header {measure::read_table [file join $cases table_no_header.txt]} "*no header*"
+
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
