@@ -1,5 +1,5 @@
 * bias
-.subckt bias vdd vss ibias vbn vbp vcg vlim
+.subckt bias vdd vss ibias vbn vbp vcg
 * NMOS reference diode
 xmref ibias ibias vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * vbn line filter, about 10 kohm
@@ -11,7 +11,4 @@ xmdp vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsc vcg vbp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcr vcg vcg srep vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsr srep srep vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* vlim line, limiter replica at twice the M2 balance density
-xmsl vlim ibias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdl vlim vlim vdd vdd sg13_lv_pmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 .ends bias

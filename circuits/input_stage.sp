@@ -1,8 +1,8 @@
 * input_stage
-.subckt input_stage vdd vss inp inn vbn vbp vcg vlim v1 vrd vrg ia ib
+.subckt input_stage vdd vss inp inn vbn vbp vcg v1 vrd vrg ia ib
 xm1 v1 vrg vdd vdd sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xm2 d2 vrg vdd vdd sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmlim ia vlim d2 vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlim ia inn d2 d2 sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xm3 d3 inp v1 v1 sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm4 ib inn v1 v1 sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm5 d3 vbn vss vss sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
