@@ -1,17 +1,14 @@
-* trip: hysteresis and trim range from slow input ramps
+* trip: hysteresis and trim range from dc sweeps
 .include circuits/gorse_trip.sp
 .include benches/lib/harness.sp
 
-.param center=0.3 span=0.02 rate=1e3
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 bhalf=0
-.param settle=20u
-.param tramp={2*span/rate}
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
 
 vsupply vsup 0 {vdd}
 vinn inn_drive 0 0.3
-vinp inp_drive 0 pwl(0 {center-span} {settle} {center-span} {settle+tramp} {center+span} {settle+2*tramp} {center-span})
+vinp inp_drive 0 0.3
 
-* code bits as logic levels
+* code bits as logic levels, half unit off, hysteresis on
 vcode0 code0 0 {b0*vdd}
 vcode1 code1 0 {b1*vdd}
 vcode2 code2 0 {b2*vdd}
@@ -19,47 +16,60 @@ vcode3 code3 0 {b3*vdd}
 vcode4 code4 0 {b4*vdd}
 vcode5 code5 0 {b5*vdd}
 vcode6 code6 0 {b6*vdd}
-vcodeh code_half 0 {bhalf*vdd}
+vcodeh code_half 0 0
 vhyst code_hyst 0 {vdd}
 
 .control
-set wr_singlescale
-set wr_vecnames
-save v(inp) v(inn) v(out)
+set num_threads=1
+save v(out) v(vsup)
 
-* code zero, then the same ramp at half the rate
-alterparam center=0.3
-alterparam span=0.02
-reset
-tran 20n 60u
-wrdata trip_zero.dat v(inp) v(inn) v(out)
-alterparam rate=0.5e3
-reset
-tran 20n 100u
-wrdata trip_zero_slow.dat v(inp) v(inn) v(out)
-alterparam rate=1e3
+* Each sweep starts far from the trip, so the latch state at its first point
+* is never in doubt, and each point continues from the last one.
 
-* full scale, sign 1 moves the trip up
+* code zero
+dc vinp 0.2 0.4 0.0002
+let half = 0.5 * v(vsup)[0]
+set threshold = "$&half"
+meas dc rise_zero when v(out)=$threshold rise=1
+set rise_zero = "$&rise_zero"
+dc vinp 0.4 0.2 -0.0002
+meas dc fall_zero when v(out)=$threshold fall=1
+set fall_zero = "$&fall_zero"
+
+* code -63
 alterparam b0=1
 alterparam b1=1
 alterparam b2=1
 alterparam b3=1
 alterparam b4=1
 alterparam b5=1
-alterparam b6=1
-alterparam bhalf=1
-alterparam center=0.325
-alterparam span=0.04
 reset
-tran 20n 180u
-wrdata trip_up.dat v(inp) v(inn) v(out)
+dc vinp 0.2 0.4 0.0002
+meas dc rise_down when v(out)=$threshold rise=1
+set rise_down = "$&rise_down"
+dc vinp 0.4 0.2 -0.0002
+meas dc fall_down when v(out)=$threshold fall=1
+set fall_down = "$&fall_down"
 
-* full scale, sign 0 moves it down
-alterparam b6=0
-alterparam center=0.27
-alterparam span=0.055
+* code +63
+alterparam b6=1
 reset
-tran 20n 250u
-wrdata trip_down.dat v(inp) v(inn) v(out)
+dc vinp 0.2 0.4 0.0002
+meas dc rise_up when v(out)=$threshold rise=1
+set rise_up = "$&rise_up"
+dc vinp 0.4 0.2 -0.0002
+meas dc fall_up when v(out)=$threshold fall=1
+set fall_up = "$&fall_up"
+
+let hysteresis = 1000 * ($rise_zero - $fall_zero)
+let midpoint_zero = 500 * ($rise_zero + $fall_zero) - 300
+let midpoint_down = 500 * ($rise_down + $fall_down) - 300
+let midpoint_up = 500 * ($rise_up + $fall_up) - 300
+let range_up = midpoint_up - midpoint_zero
+let range_down = midpoint_zero - midpoint_down
+echo hysteresis_mv = $&hysteresis
+echo midpoint_zero_mv = $&midpoint_zero
+echo range_up_mv = $&range_up
+echo range_down_mv = $&range_down
 .endc
 .end
