@@ -1,0 +1,73 @@
+* trim: search, then the trimmed trip point with and without hysteresis
+.include circuits/gorse_trip.sp
+.include benches/lib/harness.sp
+
+.param tclk=5u
+.param tsearch=60u span=0.02 tramp=40u tgap=5u
+.param t1={tsearch} t2={t1+tramp} t3={t2+tramp} t4={t3+tgap} t5={t4+tramp} t6={t5+tramp}
+
+vsupply vsup 0 {vdd}
+vinn inn_drive 0 0.3
+
+* search at 0.3 V, then two triangles at 1 mV/us, hysteresis on and then off
+vinp inp_drive 0 pwl(0 0.3 {t1-tgap} 0.3 {t1} {0.3-span} {t2} {0.3+span}
++ {t3} {0.3-span} {t4} {0.3-span} {t5} {0.3+span} {t6} {0.3-span})
+
+* clock, reset and start with real edges
+vclk clk 0 pulse(0 {vdd} {tclk/2} 10n 10n {tclk/2-10n} {tclk})
+vrst rst_n 0 pwl(0 0 2u 0 2.01u {vdd})
+vstart start 0 pwl(0 0 8u 0 8.01u {vdd})
+vzero zero 0 0
+
+* The search's hysteresis enable passes a gate that the bench opens for the
+* last triangle, which reads the trip without hysteresis at the same code.
+vallow allow 0 pwl(0 {vdd} {t3} {vdd} {t3+10n} 0)
+xgate code_hyst search_hyst allow vsup 0 sg13g2_and2_1
+
+* trim search
+ain [zero zero zero zero zero zero zero zero start out rst_n clk]
++ [d_load d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_start d_cmp d_rst_n d_clk] bridge_in
+adut [d_load d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_start d_cmp d_rst_n d_clk]
++ [d_done d_hyst d_half d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] search
+aout [d_done d_hyst d_half d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
++ [done search_hyst code_half code6 code5 code4 code3 code2 code1 code0] bridge_out
+
+.model search d_cosim simulation="$ROOT/build/rtl/trim_search_cosim.so"
+.model bridge_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+
+.control
+set num_threads=1
+save v(out) v(done) v(vsup) v(inp) v(inn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+tran 20n 225u
+
+let threshold = 0.5 * v(vsup)[0]
+set threshold = "$&threshold"
+meas tran done_v find v(done) at=55u
+meas tran reference find v(inn) at=100u
+meas tran rise_on find v(inp) when v(out)=$threshold rise=1 from=60u
+meas tran fall_on find v(inp) when v(out)=$threshold fall=1 from=100u
+meas tran rise_off find v(inp) when v(out)=$threshold rise=1 from=145u
+meas tran fall_off find v(inp) when v(out)=$threshold fall=1 from=185u
+
+let searched = done_v gt threshold
+echo search_done = $&searched
+let midpoint_on = 500 * (rise_on + fall_on) - 1000 * reference
+let midpoint_off = 500 * (rise_off + fall_off) - 1000 * reference
+let offset = abs(midpoint_on)
+let shift = abs(midpoint_on - midpoint_off)
+let hysteresis = 1000 * (rise_on - fall_on)
+echo offset_mv = $&midpoint_on
+echo offset_abs_mv = $&offset
+echo midpoint_shift_mv = $&shift
+echo hysteresis_mv = $&hysteresis
+
+* code found, with its sign
+let last = length(v(code0)) - 1
+let magnitude = 32 * (v(code5)[last] gt threshold) + 16 * (v(code4)[last] gt threshold)
+let magnitude = magnitude + 8 * (v(code3)[last] gt threshold) + 4 * (v(code2)[last] gt threshold)
+let magnitude = magnitude + 2 * (v(code1)[last] gt threshold) + (v(code0)[last] gt threshold)
+let code = (2 * (v(code6)[last] gt threshold) - 1) * magnitude
+echo code = $&code
+.endc
+.end
