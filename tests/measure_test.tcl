@@ -150,5 +150,26 @@ check_error table_garbled {measure::read_table [file join $cases table_garbled.t
 check_error table_short {measure::read_table [file join $cases table_short_row.txt]} "*expected 3*"
 check_error table_no_header {measure::read_table [file join $cases table_no_header.txt]} "*no header*"
 
+# Drift phases: the worst held-code offset, in either order, and bad logs
+proc drift_log {name} {
+    global cases
+    set handle [open [file join $cases drift_log_$name.txt]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+set held {{-40 1.08} {-40 1.32} {125 1.08} {125 1.32}}
+set reversed [lreverse $held]
+set phases [measure::drift_phases [drift_log good]]
+check drift_worst_value {lindex [measure::drift_worst $phases {27 1.2} $held] 0} 2.40
+check drift_worst_phase {lindex [measure::drift_worst $phases {27 1.2} $held] 1} {-40 1.32}
+check drift_worst_reversed {lindex [measure::drift_worst $phases {27 1.2} $reversed] 0} 2.40
+check drift_search_not_held {expr {[lindex [measure::drift_worst $phases {27 1.2} {{125 1.32}}] 0]}} 0.53
+check_error drift_other_sample {measure::drift_worst [measure::drift_phases [drift_log other_sample]] {27 1.2} $held} "*another mismatch sample*"
+check_error drift_garbled {measure::drift_phases [drift_log garbled]} "*unparsed*"
+check_error drift_missing {measure::drift_worst [measure::drift_phases [drift_log missing]] {27 1.2} $held} "*gave no offset*"
+check_error drift_not_loaded {measure::drift_worst [measure::drift_phases [drift_log not_loaded]] {27 1.2} $held} "*did not load*"
+check_error drift_ngspice_error {measure::drift_phases "phase 27 1.2 done 1.2\nError: no such vector out"} "*ngspice reported*"
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -309,3 +309,54 @@ proc measure::phase_margin {frequencies gains} {
     set phase [value_at [lrange $frequencies $index-1 $index] [lrange $phases $index-1 $index] $frequency]
     return [dict create ugf $frequency phase_margin [expr {180.0 + $phase}] dc_gain [lindex $magnitudes 0]]
 }
+
+# Drift phases
+
+# Reads the "phase TEMPERATURE SUPPLY KIND VALUE" lines of a drift run log.
+# Returns a dict keyed by "TEMPERATURE SUPPLY", each a dict of kind to value.
+# Fails on an ngspice error line or a phase line whose value is not a number.
+proc measure::drift_phases {text} {
+    set phases {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|no such vector|simulation interrupted} $line]} {
+            error "measure: ngspice reported '$line'"
+        }
+        if {[string match "phase *" $line]} {
+            if {![regexp {^phase (\S+) (\S+) (\w+) (\S+)\s*$} $line -> temperature level kind value]
+                    || ![string is double -strict $value]} {
+                error "measure: unparsed phase line '$line'"
+            }
+            dict set phases "$temperature $level" $kind $value
+        }
+    }
+    return $phases
+}
+
+# Worst absolute offset over the held-code phases, after checking that every
+# phase ran the search phase's mismatch sample and finished its search or load.
+# Returns the worst value and the phase it came from.
+proc measure::drift_worst {phases search_phase held_phases} {
+    foreach phase [concat [list $search_phase] $held_phases] {
+        foreach kind {offset width} {
+            if {![dict exists $phases $phase $kind]} {
+                error "measure: phase $phase gave no $kind"
+            }
+        }
+    }
+    if {![dict exists $phases $search_phase done] || [dict get $phases $search_phase done] < 0.5} {
+        error "measure: the search phase did not finish"
+    }
+    set width [dict get $phases $search_phase width]
+    set offsets {}
+    foreach phase $held_phases {
+        if {[dict get $phases $phase width] != $width} {
+            error "measure: phase $phase ran another mismatch sample"
+        }
+        if {![dict exists $phases $phase loaded] || [dict get $phases $phase loaded] < 0.5} {
+            error "measure: phase $phase did not load the code"
+        }
+        lappend offsets [dict get $phases $phase offset]
+    }
+    lassign [worst $offsets] value index
+    return [list $value [lindex $held_phases $index]]
+}
