@@ -16,7 +16,9 @@ vinn inn_drive 0 0.3
 rinp inp_drive inp 1k
 rinn inn_drive inn 1k
 
-* code zero with the half unit on, hysteresis off
+* code zero with the half unit on
+* Hysteresis is off so that the loads have a single operating point at the
+* trip. With it on, .op can settle on the latch's unstable middle state.
 vcode_low code_low 0 0
 vcode_high code_high 0 {vdd}
 xbuf0 trim0 code_low vdd 0 sg13g2_buf_1
@@ -42,7 +44,7 @@ xload load out vdd 0 sg13g2_buf_1
 vprobe vrg vrd dc 0 ac 0
 iprobe 0 vrd dc 0 ac 0
 
-* wire loads of core and gorse_trip
+* wire loads of core and gorse_trip, vr's on the fold side
 xwire_vr vrd 0 cparasitic c=5f
 xwire_v1 v1 0 cparasitic c=8f
 xwell v1 0 cparasitic c=40f
@@ -58,7 +60,7 @@ xwire_out out 0 cparasitic c=10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vdd) v(inp) v(vrd) v(vrg) i(vprobe)
+save v(out) v(vdd) v(vrd) v(vrg) i(vprobe)
 
 * balance point, with the loop closed through vprobe
 dc vinp 0.25 0.35 0.1m

@@ -16,9 +16,11 @@ proc complex_column {table name} {
 
 set gains [measure::loop_gain [complex_column $voltage tv] [complex_column $current ti]]
 
-# negative feedback has T near zero phase at the bottom of the sweep
+# low-frequency gain and sign
 lassign [lindex $gains 0] re im
 set low_phase [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
+puts [format "dc_gain_db = %.2f" [expr {20.0 * log10(hypot($re, $im))}]]
+puts [format "low_phase_deg = %.2f" $low_phase]
 if {abs($low_phase) > 30.0} {
     error [format "loop: T has %.1f deg at %g Hz, so the loop is not negative feedback there" \
         $low_phase [lindex $frequencies 0]]
@@ -27,5 +29,3 @@ if {abs($low_phase) > 30.0} {
 set margin [measure::phase_margin $frequencies $gains]
 puts [format "phase_margin_deg = %.2f" [dict get $margin phase_margin]]
 puts [format "ugf_mhz = %.4f" [expr {[dict get $margin ugf] / 1e6}]]
-puts [format "dc_gain_db = %.2f" [expr {20.0 * log10([dict get $margin dc_gain])}]]
-puts [format "low_phase_deg = %.2f" $low_phase]
