@@ -27,12 +27,12 @@ save v(out) v(vsup)
 * is never in doubt, and each point continues from the last one.
 
 * code zero
-dc vinp 0.2 0.4 0.0002
+dc vinp 0.1 0.5 0.0002
 let half = 0.5 * v(vsup)[0]
 set threshold = "$&half"
 meas dc rise_zero when v(out)=$threshold rise=1
 set rise_zero = "$&rise_zero"
-dc vinp 0.4 0.2 -0.0002
+dc vinp 0.5 0.1 -0.0002
 meas dc fall_zero when v(out)=$threshold fall=1
 set fall_zero = "$&fall_zero"
 
@@ -44,20 +44,20 @@ alterparam b3=1
 alterparam b4=1
 alterparam b5=1
 reset
-dc vinp 0.2 0.4 0.0002
+dc vinp 0.1 0.5 0.0002
 meas dc rise_down when v(out)=$threshold rise=1
 set rise_down = "$&rise_down"
-dc vinp 0.4 0.2 -0.0002
+dc vinp 0.5 0.1 -0.0002
 meas dc fall_down when v(out)=$threshold fall=1
 set fall_down = "$&fall_down"
 
 * code +63
 alterparam b6=1
 reset
-dc vinp 0.2 0.4 0.0002
+dc vinp 0.1 0.5 0.0002
 meas dc rise_up when v(out)=$threshold rise=1
 set rise_up = "$&rise_up"
-dc vinp 0.4 0.2 -0.0002
+dc vinp 0.5 0.1 -0.0002
 meas dc fall_up when v(out)=$threshold fall=1
 set fall_up = "$&fall_up"
 

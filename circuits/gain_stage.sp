@@ -4,16 +4,16 @@
 
 * ib loads
 xload_b ib ib vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode unit, long for headroom and lower gm/ID
-xcross_b ib ia vss vss sg13_lv_nmos w=1.045u l=4u as=0.3553p ad=0.3553p ps=2.77u pd=2.77u $ fixed cross part, with the slice 6 to 16 mV over corners
-xslice_b ib slice_b vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slice, 0.1 of the diode, area for a 0.4 mV midpoint shift
+xcross_b ib ia vss vss sg13_lv_nmos w=1.033u l=4u as=0.3512p ad=0.3512p ps=2.746u pd=2.746u $ fixed cross part, with the slice 6 to 16 mV over corners
+xslice_b ib slice_b vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slice, 0.1 of the diode, narrowest width for speed
 
 * ia loads, two copies of each ib device
 xload_a1 ia ia vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of the 2:1 diode
 xload_a2 ia ia vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of the 2:1 diode
-xcross_a1 ia ib vss vss sg13_lv_nmos w=1.045u l=4u as=0.3553p ad=0.3553p ps=2.77u pd=2.77u $ copy of xcross_b
-xcross_a2 ia ib vss vss sg13_lv_nmos w=1.045u l=4u as=0.3553p ad=0.3553p ps=2.77u pd=2.77u $ copy of xcross_b
-xslice_a1 ia slice_a vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xslice_b
-xslice_a2 ia slice_a vss vss sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of xslice_b
+xcross_a1 ia ib vss vss sg13_lv_nmos w=1.033u l=4u as=0.3512p ad=0.3512p ps=2.746u pd=2.746u $ copy of xcross_b
+xcross_a2 ia ib vss vss sg13_lv_nmos w=1.033u l=4u as=0.3512p ad=0.3512p ps=2.746u pd=2.746u $ copy of xcross_b
+xslice_a1 ia slice_a vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of xslice_b
+xslice_a2 ia slice_a vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of xslice_b
 
 * hyst_en complement
 xinv_n hyst_en_b hyst_en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static pin, minimum size
