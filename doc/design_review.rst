@@ -26,7 +26,7 @@ fix changed after the first circuits were simulated, the row says so.
        connection (cross-to-diode ratio 1.045 plus the slice's 0.1 on,
        about 0.95 off), so the loads decide in both modes. Simulation
        showed that more than the slice differs between the modes: the
-       worst midpoint shift over 16 samples at typical is 0.90 mV, not
+       worst midpoint shift is 0.95 mV over 48 samples (fast_hot), not
        0.3 mV. Open, listed in pending.
      - trim bench prints ``midpoint_shift_mv`` per sample; row
        offset_trimmed
@@ -98,8 +98,8 @@ fix changed after the first circuits were simulated, the row says so.
        never see it.
      - medium
      - Still open. A project row, hysteresis_mismatch, reads the
-       hysteresis of every trim sample. At typical it spans 12.3 to
-       22.6 mV over 16 samples, so it stays in pending.
+       hysteresis of every trim sample. Over 48 samples it spans 10.3
+       to 19.6 mV, so it stays in pending.
      - row hysteresis_mismatch (trim bench)
    * - 11
      - A search at each power-up, at whatever temperature, replaces the
