@@ -23,8 +23,8 @@ fix changed after the first circuits were simulated, the row says so.
        on) was decided by the latch. The trimmed offset would miss 1 mV.
      - high
      - hyst_en moves a slice of the cross-coupled loads to diode
-       connection (cross-to-diode ratio 1.045 plus the slice's 0.1 on,
-       about 0.95 off), so the loads decide in both modes. Simulation
+       connection (cross-to-diode ratio 1.033 plus the slice's 0.1 on,
+       about 0.94 off), so the loads decide in both modes. Simulation
        showed that more than the slice differs between the modes: the
        worst midpoint shift is 0.95 mV over 48 samples (fast_hot), not
        0.3 mV. Open, listed in pending.
