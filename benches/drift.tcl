@@ -47,9 +47,8 @@ set text [read $handle]
 close $handle
 set search_phase {27 1.2}
 set held {{-40 1.08} {-40 1.32} {125 1.08} {125 1.32}}
-if {[catch {measure::drift_phases $text} phases] || [catch {measure::drift_worst $phases $search_phase $held} result]} {
-    fail [expr {[info exists result] ? $result : $phases}]
-}
+if {[catch {measure::drift_phases $text} phases]} { fail $phases }
+if {[catch {measure::drift_worst $phases $search_phase $held} result]} { fail $result }
 lassign $result worst
 if {![regexp -line {^code = (\S+)$} $text -> code]} { fail "no code was printed" }
 

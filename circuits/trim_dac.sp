@@ -67,8 +67,8 @@ xminvh_n half_b half vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=
 xminvh_p half_b half vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
 
 * sign steering
-* The on switch runs as a cascode, so sum settles one VGS below vdd and
-* the sinks stay saturated.
+* The off switch has its gate at 0 V and both ends well above ground, so it
+* sees a negative gate-source voltage and leaks far less than an off sink.
 xmsteer_v1 v1 trim6 sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 1 raises the trip
 xmsteer_ia ia sign_b sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 0 lowers it
 xminv_n sign_b trim6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
