@@ -50,8 +50,11 @@ meas tran fall_on find v(inp) when v(out)=$threshold fall=1 from=100u
 meas tran rise_off find v(inp) when v(out)=$threshold rise=1 from=145u
 meas tran fall_off find v(inp) when v(out)=$threshold fall=1 from=185u
 
-let searched = done_v gt threshold
-echo search_done = $&searched
+* A search that never finished leaves an arbitrary code, so the run fails
+if done_v < $threshold
+  echo trim: error: the search did not raise done by 55 us
+  quit 1
+end
 let midpoint_on = 500 * (rise_on + fall_on) - 1000 * reference
 let midpoint_off = 500 * (rise_off + fall_off) - 1000 * reference
 let offset = abs(midpoint_on)
