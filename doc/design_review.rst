@@ -26,7 +26,8 @@ fix changed after the first circuits were simulated, the row says so.
        connection (cross-to-diode ratio 1.033 plus the slice's 0.1 on,
        about 0.94 off), so the loads decide in both modes. Simulation
        showed that more than the slice differs between the modes: the
-       worst midpoint shift is 0.95 mV over 48 samples (fast_hot), not
+       worst midpoint shift is 0.95 mV over 48 samples (fast_hot, whole
+       sign-off run, schematic), not
        0.3 mV. Open, listed in pending.
      - trim bench prints ``midpoint_shift_mv`` per sample; row
        offset_trimmed
@@ -55,14 +56,16 @@ fix changed after the first circuits were simulated, the row says so.
      - A floor on vr bounds M1 and M2, and a series PMOS limiter on M2
        bounds ia. The limiter's gate follows inn rather than a fixed bias
        line, because the fixed line left M2 at the edge of saturation and
-       gave an 8.2 mV systematic offset (see the note on the limiter).
+       gave an 8.2 mV systematic offset (dc sweep at typical, schematic;
+       see the note on the limiter).
      - function bench with inp at 0.6 V and 0.9 V at every corner; power
        300 mV past the trip in both directions
    * - R5
      - Full scale to v1 compresses (ln(1 + It/I4) / (gm/ID)), and a
        keep-if-unchanged search left up to one LSB of residual.
      - medium
-     - Full scale about 1.3 uA (about 0.55 I4 at typical), and a half
+     - Full scale about 1.3 uA (about 0.55 I4, operating point at
+       typical, schematic), and a half
        unit added with the final code in the sign's direction.
      - trim_range_up and trim_range_down at every corner; offset_trimmed
    * - R6
@@ -99,7 +102,8 @@ fix changed after the first circuits were simulated, the row says so.
      - medium
      - Still open. A project row, hysteresis_mismatch, reads the
        hysteresis of every trim sample. Over 48 samples it spans 10.3
-       to 19.6 mV, so it stays in pending.
+       to 19.6 mV (whole sign-off run, schematic), so it stays in
+       pending.
      - row hysteresis_mismatch (trim bench)
    * - 11
      - A search at each power-up, at whatever temperature, replaces the
@@ -130,7 +134,9 @@ limiter devices. The limiter's gate is on inn. This keeps the R4 bound on
 ia and removes a systematic offset.
 
 The trim DAC no longer switches its sinks off. At ff and 125 C an off NMOS
-leaks half a unit per micron, which moved the code-zero trip by 12.5 mV.
+leaks half a unit per micron, which moved the code-zero trip by 12.5 mV
+(dc sweep at fast_hot, schematic).
 Every bit's current is steered to the sum node or dumped to vdd, so the
 DAC draws its full scale (about 1.3 uA) at all times. Power stays under
-its limit (39.9 uW worst at typical).
+its limit (43.8 uW worst at typical, power bench in the whole sign-off
+run, schematic).

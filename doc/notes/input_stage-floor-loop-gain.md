@@ -1,7 +1,7 @@
 # input_stage: the vr floor took the mirror loop's gain
 
 ## Symptom
-The loop bench measured a low-frequency loop gain of 2.8 to 3.6 dB at four corners and -0.7 dB at slow_cold, where the loop gain never crossed unity and no phase margin could be read.
+The loop bench measured on the schematic a low-frequency loop gain of 2.8 to 3.6 dB at four corners and -0.7 dB at slow_cold, where the loop gain never crossed unity and no phase margin could be read.
 
 ## Cause
 The floor was a source follower (5 um by 1 um) from vdd to vr, only 30 to 80 mV below the balance vr. At balance it carried 0.45 to 1.6 uA, up to 40% of Mcg's current, and its 10 to 49 uS shunted vr. A follower on the same exponential law that holds M1 to a few times its balance current must carry a sizeable part of that current at balance, so shrinking it trades loop gain for tripped power.

@@ -1,7 +1,7 @@
 # input_stage: systematic offset from the limiter
 
 ## Symptom
-At typical, with no mismatch, the trip point sat 8.2 mV below inn. M1 carried 4.68 uA and M2 only 4.24 uA at balance.
+At typical, with no mismatch, the trip point sat 8.2 mV below inn (dc sweep, schematic). M1 carried 4.68 uA and M2 only 4.24 uA at the balance operating point.
 
 ## Cause
 The series limiter on M2 had its gate on a fixed line (vlim) from the bias block. At balance it left M2 only 0.105 V of source-drain voltage, so M2 sat at the edge of saturation while M1 did not, and the mirror ratio was off by 10%.
