@@ -16,18 +16,26 @@ vinn inn_drive 0 0.3
 rinp inp_drive inp 1k
 rinn inn_drive inn 1k
 
-* code zero with the half unit on
+* code bits as logic levels, half unit on as the search leaves it
 * Hysteresis is off so that the loads have a single operating point at the
 * trip. With it on, .op can settle on the latch's unstable middle state.
-vcode_low code_low 0 0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
+vcode0 code0 0 {b0*vdd}
+vcode1 code1 0 {b1*vdd}
+vcode2 code2 0 {b2*vdd}
+vcode3 code3 0 {b3*vdd}
+vcode4 code4 0 {b4*vdd}
+vcode5 code5 0 {b5*vdd}
+vcode6 code6 0 {b6*vdd}
 vcode_high code_high 0 {vdd}
-xbuf0 trim0 code_low vdd 0 sg13g2_buf_1
-xbuf1 trim1 code_low vdd 0 sg13g2_buf_1
-xbuf2 trim2 code_low vdd 0 sg13g2_buf_1
-xbuf3 trim3 code_low vdd 0 sg13g2_buf_1
-xbuf4 trim4 code_low vdd 0 sg13g2_buf_1
-xbuf5 trim5 code_low vdd 0 sg13g2_buf_1
-xbuf6 trim6 code_low vdd 0 sg13g2_buf_1
+vcode_low code_low 0 0
+xbuf0 trim0 code0 vdd 0 sg13g2_buf_1
+xbuf1 trim1 code1 vdd 0 sg13g2_buf_1
+xbuf2 trim2 code2 vdd 0 sg13g2_buf_1
+xbuf3 trim3 code3 vdd 0 sg13g2_buf_1
+xbuf4 trim4 code4 vdd 0 sg13g2_buf_1
+xbuf5 trim5 code5 vdd 0 sg13g2_buf_1
+xbuf6 trim6 code6 vdd 0 sg13g2_buf_1
 xbufh half code_high vdd 0 sg13g2_buf_1
 xbufy hyst_en code_low vdd 0 sg13g2_buf_1
 
@@ -62,30 +70,56 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(vdd) v(vrd) v(vrg) i(vprobe)
 
-* balance point, with the loop closed through vprobe
-dc vinp 0.25 0.35 0.1m
-let level = mean(v(vdd)) / 2
-meas dc trip when v(out)=$&level cross=1
-let balance = 1000 * (trip - 0.3)
-echo "balance_mv = $&balance"
-alter vinp dc = $&trip
+* code zero, then -63 and +63 as sign and magnitude bits
+foreach code 0 -63 63
+  if $code = -63
+    alterparam b0=1
+    alterparam b1=1
+    alterparam b2=1
+    alterparam b3=1
+    alterparam b4=1
+    alterparam b5=1
+  end
+  if $code = 63
+    alterparam b6=1
+  end
+  if $code = 0
+    set name = code0
+  end
+  if $code = -63
+    set name = minus63
+  end
+  if $code = 63
+    set name = plus63
+  end
+  reset
 
-* voltage injection
-alter vprobe acmag = 1
-alter iprobe acmag = 0
-ac dec 20 1 10g
-let tv = -v(vrd) / v(vrg)
-let tv_re = real(tv)
-let tv_im = imag(tv)
-wrdata loop_voltage.dat tv_re tv_im
+  * balance point, with the loop closed through vprobe
+  alter vprobe acmag = 0
+  alter iprobe acmag = 0
+  dc vinp 0.05 0.55 0.1m
+  let level = mean(v(vdd)) / 2
+  meas dc trip when v(out)=$&level cross=1
+  let balance = 1000 * (trip - 0.3)
+  echo balance_{$name}_mv = $&balance
+  alter vinp dc = $&trip
 
-* current injection
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 20 1 10g
-let ti = -(i(vprobe) + 1) / i(vprobe)
-let ti_re = real(ti)
-let ti_im = imag(ti)
-wrdata loop_current.dat ti_re ti_im
+  * voltage injection
+  alter vprobe acmag = 1
+  ac dec 20 1 10g
+  let tv = -v(vrd) / v(vrg)
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  wrdata loop_voltage_{$name}.dat tv_re tv_im
+
+  * current injection
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 1 10g
+  let ti = -(i(vprobe) + 1) / i(vprobe)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata loop_current_{$name}.dat ti_re ti_im
+end
 .endc
 .end
