@@ -1,10 +1,10 @@
 # gain_stage: delay over 150 ns at the hot corners
 
 ## Symptom
-With the larger hysteresis slice (W = 0.3 um, L = 12 um) the delay bench gave 152.5 ns at slow_hot and 153.9 ns at fast_hot (schematic).
+In the first circuit, with the larger hysteresis slice (W = 0.3 um, L = 12 um), the delay bench gave 152.5 ns at slow_hot and 153.9 ns at fast_hot (schematic). With the smaller slice it gave 124 ns at slow_hot, and 152 ns at fast_hot and code -24 in the review of that circuit.
 
 ## Cause
-Most of the time is spent in the load latch, as the node waveforms of the delay bench at those corners show. After the step, the losing node ib jumps to about 0.2 V within 20 to 30 ns and then rises at 1.2 to 1.6 mV/ns until it crosses ia, which is a net current of about 0.4 uA into roughly 0.25 pF of load, cross-coupled and sense gates. The input stage takes 15 to 20 ns and outbuf about 1 ns.
+Most of the time was spent in the load latch. After the step the losing node ib rose at 1.2 to 1.6 mV/ns, a net current of about 0.4 uA into roughly 0.25 pF, because the cross-coupled and diode gates of both sides hung on both nodes.
 
 ## Fix
-The slice went back to W = 0.15 um and L = 6 um, which removes about 5 um2 of gate from each of ia and ib. The delay bench on the schematic then gave 123.6 ns at slow_hot and 122.3 ns at fast_hot, with the cross part at 1.035 of the diode. Shorter loads (L = 2 um at the same W/L) brought the hot corners near 105 ns on a trial copy (delay bench, schematic), but at a quarter of the load area, which doubles the load mismatch. That change was not taken.
+In the redesigned loads all load gates sit on the gate line g, which the winning node drives, so the losing node carries only drains and the output stage's gate, about 50 fF. The delay bench gives 23 to 58 ns at every corner and code except fast_hot code -63, where it gives 107 ns because the present trim DAC leaves the latch little current there (schematic, gain_stage-latch note).

@@ -1,12 +1,10 @@
 # gain_stage: hysteresis spread over the corners
 
 ## Symptom
-With the first slice (W = 0.15 um, L = 8 um) the hysteresis was 9.6 mV at typical but 3.6 mV at fast_hot and 11.8 mV at fast_cold (dc sweeps, schematic).
+In the first circuit (diode plus cross-coupled NMOS loads), the hysteresis at code zero was 13.6 mV at typical, 9.8 mV at slow_cold, 9.4 mV at slow_hot, 16.2 mV at fast_cold and 6.0 mV at fast_hot (trip bench, dc sweeps, schematic). With the first slice (W = 0.15 um, L = 8 um) it had been 9.6 mV at typical, 3.6 mV at fast_hot and 11.8 mV at fast_cold.
 
 ## Cause
-The latch's switching ratio depends on how far the low node falls towards triode, and that moves with threshold voltage. Low-threshold corners lose most of the feedback, so hysteresis falls at ff and 125 C even though gm/ID is lowest there. A narrow slice made it worse.
+That latch did not switch at a device ratio. At its trip the losing node had to be above the cross device's saturation voltage while its own diode carried nothing, and a long NMOS cannot do both at ff and 125 C, where its threshold is near 0.03 V. The cross device also sat at a lower drain voltage than the diode it copied, and these devices lose about 7% of their current for 0.15 V less drain voltage, more than the cross-to-diode excess of 5 to 13%. Both effects move with threshold and temperature, so the hysteresis spread 2.7 to 1 between fast_cold and fast_hot. The analysis and the single-device runs behind it are in the gain_stage-latch note.
 
 ## Fix
-The fixed cross part is now 1.033 of the diode, with the slice at W = 0.15 um and L = 6 um (0.1 of the diode). With the regulated floor in the input stage, the trip bench's dc sweeps give 13.6 mV at typical, 9.8 at slow_cold, 9.4 at slow_hot, 16.2 at fast_cold and 6.0 at fast_hot (schematic). The spread of 2.7 to 1 between fast_cold and fast_hot is wider than the 6 to 16 mV window allows, so one of the two corners misses by a fraction of a millivolt whichever way the ratio is set. fast_cold stays on the pending list until the latch is made less sensitive to the threshold voltage.
-
-A slice four times larger (W = 0.3 um, L = 12 um) was tried to reduce the midpoint shift. It did not reduce the worst shift, and it added about 30 ns of delay at slow_hot, so it was taken out again.
+The loads were redesigned so that the trip is taken where both nodes meet, with every load at the same gate and drain voltage, and the hysteresis comes from two small slices (gain_stage-latch note). The trip bench then gives 7.6 to 12.8 mV at code zero over the five corners, close to 0.202 / (gm/ID of M4) (dc sweeps, schematic).
