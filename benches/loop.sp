@@ -42,7 +42,7 @@ xbufy hyst_en code_low vdd 0 sg13g2_buf_1
 * gorse_trip with the input stage placed on its own
 xbias vdd 0 ibias vbn vbp vcg bias
 xinput vdd 0 inp inn vbn vbp vcg v1 vrd vrg ia ib input_stage
-xdac vdd 0 vbn trim0 trim1 trim2 trim3 trim4 trim5 trim6 half v1 ia trim_dac
+xdac vdd 0 vbn vcg trim0 trim1 trim2 trim3 trim4 trim5 trim6 half v1 ia trim_dac
 xgain vdd 0 ia ib vbn hyst_en outg gain_stage
 xout vdd 0 outg out outbuf
 xload load out vdd 0 sg13g2_buf_1

@@ -2,31 +2,31 @@
 .subckt input_stage vdd vss inp inn vbn vbp vcg v1 vrd vrg ia ib
 
 * low-voltage mirror
-xm1 v1 vrg vdd vdd sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ weak inversion for headroom at slow_cold
-xm2 d2 vrg vdd vdd sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ copy of M1
+xm1 v1 vrg vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ weak inversion for headroom at slow_cold
+xm2 d2 vrg vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ copy of M1
 xmlim ia inn d2 d2 sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u $ twice M3, holds d2 near v1 and bounds ia
 
 * asymmetric pair, one n-well on v1
 xm3 d3 inp v1 v1 sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ follower, 12 um2 for 0.9 mV sigma
 xm4 ib inn v1 v1 sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ partner, same as M3
 
-* fold
-xm5 d3 vbn vss vss sg13_lv_nmos w=4.25u l=4u as=1.445p ad=1.445p ps=9.18u pd=9.18u $ I5, sets I3 near 2.5 uA with Ib
-xmcg vrd vcg d3 vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ common gate, closes the mirror loop
-xmb vrd vbp vdd vdd sg13_lv_pmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ Ib, 2.5 times the vbp diode
+* fold: I3 = I5 - Ib = 4 - 1.5 uA
+xm5 d3 vbn vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ four reference units, drain held at vbn by the vcg replica
+xmcg vrd vcg d3 vss sg13_lv_nmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u $ common gate, 0.5 uA a unit as in the replica
+xmb vrd vbp vdd vdd sg13_lv_pmos w=6u l=4u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ Ib, six vbp units
 
-* floor reference, a replica of M1 at about 3.7 times its balance density
-xmrep y y vdd vdd sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ replica of M1
-xmsy y vbn vss vss sg13_lv_nmos w=1.5u l=4u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1.5 uA into the replica
-xmnd x x y vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ level shift for the sensor's VGS
-xmsx x vbp vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 uA into the level shift
+* floor on vr
+* A tenth of M1 is compared with one reference unit, so M1 and M2 are bounded
+* near 10 uA, twice their balance current. Below that h sits near ground and the
+* follower is cut off by a negative gate-source voltage.
+xmfs h vrg vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one finger of M1
+xmfk hsink vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one reference unit, 1 uA
+xmfkc h vcg hsink vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ cascode, keeps the unit at the reference drain voltage with h near 1 V
+xmfi vdd h vrd vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ follower into vr, wide for a low gate voltage at slow_cold
+xmfc h vss vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate capacitance, dominant pole of the floor loop
 
-* regulated floor on vr
-* The sensor only drives a gate, so it can sit well below vr at balance and
-* leave the loop unloaded. The clamp supplies vr when the sensor pulls h down.
-xmfl h x vrd vss sg13_lv_nmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ sensor, small to load vr lightly
-xmlh h vbp vdd vdd sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 0.15 uA, the sensor's threshold
-xmpc vrd h vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ clamp, wide for the tripped current
-xmcc vdd h vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate capacitor, damps the clamp loop
+* wire loads
 xwire_h h vss cparasitic c=2f
+xwire_d3 d3 vss cparasitic c=3f
+xwire_hsink hsink vss cparasitic c=1f
 .ends input_stage

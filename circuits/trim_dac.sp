@@ -1,80 +1,74 @@
-* trim_dac: 6-bit plus sign current sink, steered to v1 or ia
-.subckt trim_dac vdd vss vbn trim0 trim1 trim2 trim3 trim4 trim5 trim6 half v1 ia
+* trim_dac: 6-bit plus sign current source, steered to ia or v1
+.subckt trim_dac vdd vss vbn vcg trim0 trim1 trim2 trim3 trim4 trim5 trim6 half v1 ia
 
-* reference, a quarter of the bias diode current
-xmtap1 pref vbn tap1 vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four copies of the bias diode in series give 0.5 uA
-xmtap2 tap1 vbn tap2 vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series copy
-xmtap3 tap2 vbn tap3 vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series copy
-xmtap4 tap3 vbn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series copy
+* unit reference, one vbn unit into 51 PMOS units
+* The unit is 1 uA / 51 = 19.6 nA, so full scale with the half unit is 63.5
+* units = 1.245 uA, 0.498 of I3 = 4 - 1.5 uA. Every current here is a whole
+* number of 1 um fingers of the reference devices, so the ratio holds over
+* process and temperature.
+xmuf ufeed vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one reference unit, 1 uA
+xmuc ug vcg ufeed vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ cascode, holds ufeed at vbn as in the fold
+xmud ug ug vdd vdd sg13_lv_pmos w=51u l=4u ng=51 as=9.84p ad=9.84p ps=71.68u pd=71.68u $ unit diode, 51 source fingers
 
-* 6:1 PMOS divider into the unit diode
-xmpref1 pref pref vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one of six input units
-xmpref2 pref pref vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input unit
-xmpref3 pref pref vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input unit
-xmpref4 pref pref vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input unit
-xmpref5 pref pref vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input unit
-xmpref6 pref pref vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ input unit
-xmpout unit_gate pref vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit out, about 83 nA
-
-* unit diode, four units wide
-xmdiode unit_gate unit_gate vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit near 21 nA, full scale 0.53 of I4
-
-* binary sinks, always on, steered to sum or dumped to vdd
-* An off NMOS leaks about half a unit per um at ff and 125 C, so no sink is
-* ever switched off. Each bit's current is steered instead, and the off
-* switch sees a negative gate-source voltage.
-xmsink0 bit0 unit_gate vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
-xmon0 sum trim0 bit0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, leaks under 0.1 nA off
-xmdump0 vdd trim0_b bit0 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
+* binary sources, always on, steered to sum or dumped to vss
+* PMOS sources are used because a weak-inversion NMOS diode at ff and 125 C
+* sits at VGS near 0.05 V, out of saturation, while its copies are not.
+xmsrc0 bit0 ug vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
+xmon0 sum trim0_b bit0 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short, the gate at ground passes bit 5 current
+xmdump0 vss trim0 bit0 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
 xminv0_n trim0_b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminv0_p trim0_b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
 
-xmsink1 bit1 unit_gate vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units
-xmon1 sum trim1 bit1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, leaks under 0.1 nA off
-xmdump1 vdd trim1_b bit1 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon1
+xmsrc1 bit1 ug vdd vdd sg13_lv_pmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ two units
+xmon1 sum trim1_b bit1 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
+xmdump1 vss trim1 bit1 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
 xminv1_n trim1_b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminv1_p trim1_b trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
 
-xmsink2 bit2 unit_gate vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four units
-xmon2 sum trim2 bit2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, leaks under 0.1 nA off
-xmdump2 vdd trim2_b bit2 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon2
+xmsrc2 bit2 ug vdd vdd sg13_lv_pmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ four units
+xmon2 sum trim2_b bit2 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
+xmdump2 vss trim2 bit2 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
 xminv2_n trim2_b trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminv2_p trim2_b trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
 
-xmsink3 bit3 unit_gate vss vss sg13_lv_nmos w=8u l=4u ng=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ eight units
-xmon3 sum trim3 bit3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, leaks under 0.1 nA off
-xmdump3 vdd trim3_b bit3 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon3
+xmsrc3 bit3 ug vdd vdd sg13_lv_pmos w=8u l=4u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u $ eight units
+xmon3 sum trim3_b bit3 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
+xmdump3 vss trim3 bit3 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
 xminv3_n trim3_b trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminv3_p trim3_b trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
 
-xmsink4 bit4 unit_gate vss vss sg13_lv_nmos w=16u l=4u ng=16 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ sixteen units
-xmon4 sum trim4 bit4 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, leaks under 0.1 nA off
-xmdump4 vdd trim4_b bit4 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon4
+xmsrc4 bit4 ug vdd vdd sg13_lv_pmos w=16u l=4u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u $ sixteen units
+xmon4 sum trim4_b bit4 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
+xmdump4 vss trim4 bit4 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
 xminv4_n trim4_b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminv4_p trim4_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
 
-xmsink5 bit5 unit_gate vss vss sg13_lv_nmos w=32u l=4u ng=32 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 32 units
-xmon5 sum trim5 bit5 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, leaks under 0.1 nA off
-xmdump5 vdd trim5_b bit5 vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon5
+xmsrc5 bit5 ug vdd vdd sg13_lv_pmos w=32u l=4u ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u $ 32 units
+xmon5 sum trim5_b bit5 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
+xmdump5 vss trim5 bit5 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
 xminv5_n trim5_b trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminv5_p trim5_b trim5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
 
-* half unit
-xmsink_half bit_half unit_gate vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ double length for half a unit
-xmon_half sum half bit_half vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
-xmdump_half vdd half_b bit_half vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
+* half unit, two unit fingers in series
+xmhalf1 half_mid ug vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit finger
+xmhalf2 bit_half ug half_mid vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit finger, shares the n-well at vdd
+xmon_half sum half_b bit_half vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
+xmdump_half vss half bit_half vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
 xminvh_n half_b half vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminvh_p half_b half vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
 
 * sign steering
-* The off switch has its gate at 0 V and both ends well above ground, so it
-* sees a negative gate-source voltage and leaks far less than an off sink.
-xmsteer_v1 v1 trim6 sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 1 raises the trip
-xmsteer_ia ia sign_b sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 0 lowers it
+* Sourcing into ia raises the trip and sourcing into v1 lowers it. Transmission
+* gates pass both the ia level near 0.35 V and the v1 level near 0.8 V.
+xmsteer_ia_n ia trim6 sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 1 raises the trip
+xmsteer_ia_p ia sign_b sum vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 1 raises the trip
+xmsteer_v1_n v1 sign_b sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 0 lowers it
+xmsteer_v1_p v1 trim6 sum vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 0 lowers it
 xminv_n sign_b trim6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminv_p sign_b trim6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
 
 * wire loads
 xwire_sum sum vss cparasitic c=5f
-xwire_gate unit_gate vss cparasitic c=5f
+xwire_ug ug vss cparasitic c=10f
+xwire_ufeed ufeed vss cparasitic c=1f
 .ends trim_dac
