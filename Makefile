@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 
-.PHONY: all rtl test signoff function gmid clean
+.PHONY: all rtl test signoff function gmid optable clean
 
 all: rtl
 
@@ -29,6 +29,10 @@ function: all
 # gm/ID and VSG of the input and mirror devices at the five corners
 gmid:
 	tclsh benches/gmid/sweep.tcl build/gmid doc/notes/gmid.md
+
+# Balance currents, margins and trim step at three processes and temperatures
+optable:
+	tclsh benches/optable/optable.tcl build/optable doc/notes/operating-points.md
 
 clean:
 	$(MAKE) -C rtl clean

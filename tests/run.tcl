@@ -27,6 +27,7 @@ proc run_suite {name command} {
 
 run_suite measure {tclsh tests/measure_test.tcl}
 run_suite floor {tclsh tests/floor_test.tcl}
+run_suite optable {tclsh tests/optable_test.tcl}
 run_suite trim_search {make -s -C rtl test}
 
 puts "$passed passed, $failed failed"
