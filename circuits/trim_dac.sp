@@ -1,18 +1,18 @@
 * trim_dac: 6-bit plus sign current source, steered to ia or v1
 .subckt trim_dac vdd vss vbn vcg trim0 trim1 trim2 trim3 trim4 trim5 trim6 half v1 ia
 
-* unit reference, one vbn unit into 51 PMOS units
-* The unit is 1 uA / 51 = 19.6 nA, so full scale with the half unit is 63.5
-* units = 1.245 uA, 0.498 of I3 = 4 - 1.5 uA. Every current here is a whole
-* number of 1 um fingers of the reference devices, so the ratio holds over
-* process and temperature.
-xmuf ufeed vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one reference unit, 1 uA
-xmuc ug vcg ufeed vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ cascode, holds ufeed at vbn as in the fold
+* unit reference
+* One reference unit shared by 51 source fingers gives a unit of 1/51 uA. I3 is
+* 4 - 1.5 reference units, so full scale with the half unit (63.5 units) is
+* 0.498 of I3 by construction, whatever the process and temperature.
+xmuf ufeed vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one reference unit
+xmuc ug vcg ufeed vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ cascode, holds ufeed near vbn as in the fold
 xmud ug ug vdd vdd sg13_lv_pmos w=51u l=4u ng=51 as=9.84p ad=9.84p ps=71.68u pd=71.68u $ unit diode, 51 source fingers
 
 * binary sources, always on, steered to sum or dumped to vss
-* PMOS sources are used because a weak-inversion NMOS diode at ff and 125 C
-* sits at VGS near 0.05 V, out of saturation, while its copies are not.
+* The sources are PMOS because a weak-inversion NMOS diode at ff and 125 C sits
+* below its own saturation voltage, so its saturated copies carry more than it.
+* An off switch has its gate at vdd and both ends below 1 V.
 xmsrc0 bit0 ug vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit
 xmon0 sum trim0_b bit0 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short, the gate at ground passes bit 5 current
 xmdump0 vss trim0 bit0 vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmon0
@@ -59,7 +59,8 @@ xminvh_p half_b half vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 
 * sign steering
 * Sourcing into ia raises the trip and sourcing into v1 lowers it. Transmission
-* gates pass both the ia level near 0.35 V and the v1 level near 0.8 V.
+* gates are used because ia sits too low for a PMOS switch at slow_cold and v1
+* too high for an NMOS one.
 xmsteer_ia_n ia trim6 sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 1 raises the trip
 xmsteer_ia_p ia sign_b sum vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 1 raises the trip
 xmsteer_v1_n v1 sign_b sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 0 lowers it
