@@ -5,12 +5,14 @@
 .param supply=1.2 search=1
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
 .param tclk=5u span=0.02 tramp=20u
-.param t1={search*40u+15u} t2={t1+tramp} t3={t2+tramp}
+.param t1={search*50u+20u} t2={t1+tramp} t3={t2+tramp}
 
 vsupply vsup 0 {supply}
 vinn inn_drive 0 0.3
 
 * inputs at 0.3 V for the search or the load, then one triangle at 2 mV/us
+* The search raises done at 52.5 us and a load at 12.5 us, so the ramp starts
+* 12.5 us and 2.5 us after them.
 vinp inp_drive 0 pwl(0 0.3 {t1-5u} 0.3 {t1} {0.3-span} {t2} {0.3+span} {t3} {0.3-span})
 
 * clock and reset with real edges, then a start or a load of the stored code
@@ -44,12 +46,12 @@ save v(out) v(done) v(inp) v(inn) v(xdut.vbn) v(code0) v(code1) v(code2) v(code3
 
 * search at 27 C and 1.2 V
 option temp=27
-tran 20n 95u
+tran 20n 110u
 set threshold = 0.6
-meas tran done_v find v(done) at=54u
-meas tran rise_v find v(inp) when v(out)=$threshold rise=1 from=55u
-meas tran fall_v find v(inp) when v(out)=$threshold fall=1 from=75u
-meas tran reference find v(inn) at=75u
+meas tran done_v find v(done) at=59.9u
+meas tran rise_v find v(inp) when v(out)=$threshold rise=1 from=70u
+meas tran fall_v find v(inp) when v(out)=$threshold fall=1 from=90u
+meas tran reference find v(inn) at=90u
 let offset = 500 * (rise_v + fall_v) - 1000 * reference
 echo phase 27 1.2 done $&done_v
 echo phase 27 1.2 offset $&offset
@@ -84,13 +86,13 @@ foreach temperature -40 125
     alterparam supply=$level
     reset
     option temp=$temperature
-    tran 20n 55u
+    tran 20n 60u
     let half_level = 0.5 * $level
     set threshold = "$&half_level"
-    meas tran loaded_v find v(done) at=14u
-    meas tran rise_v find v(inp) when v(out)=$threshold rise=1 from=15u
-    meas tran fall_v find v(inp) when v(out)=$threshold fall=1 from=35u
-    meas tran reference find v(inn) at=35u
+    meas tran loaded_v find v(done) at=14.9u
+    meas tran rise_v find v(inp) when v(out)=$threshold rise=1 from=20u
+    meas tran fall_v find v(inp) when v(out)=$threshold fall=1 from=40u
+    meas tran reference find v(inn) at=40u
     let offset = 500 * (rise_v + fall_v) - 1000 * reference
     echo phase $temperature $level loaded $&loaded_v
     echo phase $temperature $level offset $&offset

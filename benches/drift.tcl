@@ -63,4 +63,3 @@ foreach phase [concat [list $search_phase] $held] {
     lassign $phase temperature level
     puts [format "vbn_%s_%s_v = %.4f" [string map {- m . p} $temperature] [string map {. p} $level] [dict get $phases $phase vbn]]
 }
-puts "mismatch_phases_equal = 1"
