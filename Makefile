@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 
-.PHONY: all rtl test signoff function gmid clean
+.PHONY: all rtl test signoff function gmid offset-budget crossings clean
 
 all: rtl
 
@@ -29,6 +29,14 @@ function: all
 # gm/ID and VSG of the input and mirror devices at the five corners
 gmid:
 	tclsh benches/gmid/sweep.tcl build/gmid doc/notes/gmid.md
+
+# Each device's share of the untrimmed offset at tt, 27 C and 125 C
+offset-budget: all
+	tclsh benches/offset_budget/budget.tcl build/offset_budget doc/notes/offset-budget.md
+
+# Shortest benches at the crossings of supply, temperature and process, outside CI
+crossings: all
+	tclsh benches/crossings/run.tcl build/crossings doc/notes/crossings.md
 
 clean:
 	$(MAKE) -C rtl clean

@@ -55,8 +55,8 @@ meas tran reference find v(inn) at=90u
 let offset = 500 * (rise_v + fall_v) - 1000 * reference
 echo phase 27 1.2 done $&done_v
 echo phase 27 1.2 offset $&offset
-let m3_width = @n.xdut.xcore.xinput.xm3.nsg13_lv_pmos[w]
-echo phase 27 1.2 width $&m3_width
+let reference_width = @n.xdut.xbias.xmref.nsg13_lv_nmos[w]
+echo phase 27 1.2 width $&reference_width
 meas tran bias_v find v(xdut.vbn) at=50u
 echo phase 27 1.2 vbn $&bias_v
 
@@ -96,8 +96,8 @@ foreach temperature -40 125
     let offset = 500 * (rise_v + fall_v) - 1000 * reference
     echo phase $temperature $level loaded $&loaded_v
     echo phase $temperature $level offset $&offset
-    let m3_width = @n.xdut.xcore.xinput.xm3.nsg13_lv_pmos[w]
-    echo phase $temperature $level width $&m3_width
+    let reference_width = @n.xdut.xbias.xmref.nsg13_lv_nmos[w]
+    echo phase $temperature $level width $&reference_width
     meas tran bias_v find v(xdut.vbn) at=50u
     echo phase $temperature $level vbn $&bias_v
   end

@@ -41,7 +41,8 @@ if {[catch {exec ngspice -b [file join $folder drift_run.sp] > $log 2>@1} messag
     fail "ngspice failed: $message"
 }
 
-# Phases: temperature, supply, then done or loaded level, offset and M3 width
+# Phases: temperature, supply, then done or loaded level, offset and the
+# drawn width of the bias reference diode, which differs between samples
 set handle [open $log]
 set text [read $handle]
 close $handle

@@ -26,6 +26,7 @@ proc run_suite {name command} {
 }
 
 run_suite measure {tclsh tests/measure_test.tcl}
+run_suite budget {tclsh tests/budget_test.tcl}
 run_suite trim_search {make -s -C rtl test}
 
 puts "$passed passed, $failed failed"
