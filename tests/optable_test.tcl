@@ -48,16 +48,25 @@ proc read_case {name} {
 # Known answers from a tt, 27 C log
 set values [optable::parse_log [read_case optable_log_good.txt]]
 set point [optable::point $values]
-check step {dict get $point step_mv} [expr {1000.0 * (0.302965 - 0.296358) / 16.0}]
-check step_value {dict get $point step_mv} 0.41294 1e-5
+check step {dict get $point step_mv} [expr {1000.0 * (0.302962 - 0.296359) / 16.0}]
+check step_value {dict get $point step_mv} 0.41269 1e-5
 check gm_id {dict get $point gm_id} [expr {4.83875e-5 / 2.50431e-6}]
-check unit {dict get $point unit_na} 19.9297 1e-6
-check half_ratio {dict get $point half_ratio} [expr {9.90999e-9 / 1.99297e-8}]
-check full_scale {dict get $point full_scale_ratio} [expr {63.5 * 1.99297e-8 / 2.50431e-6}]
-check range_up {dict get $point range_up_mv} [expr {1000.0 * (0.322485 - 0.299711)}]
-check range_down {dict get $point range_down_mv} [expr {1000.0 * (0.299711 - 0.266928)}]
+check unit {dict get $point unit_na} 19.9169 1e-6
+check half_ratio {dict get $point half_ratio} [expr {9.90774e-9 / 1.99169e-8}]
+check full_scale {dict get $point full_scale_ratio} [expr {63.5 * 1.99169e-8 / 2.50431e-6}]
+check range_up {dict get $point range_up_mv} [expr {1000.0 * (0.322457 - 0.299711)}]
+check range_down {dict get $point range_down_mv} [expr {1000.0 * (0.299711 - 0.266978)}]
 check margin_mcg {dict get $point margin_mcg_mv} 314.577 1e-6
-check clamp_share {dict get $point clamp_share} [expr {3.21023e-20 / 1.50155e-6}]
+check clamp_share {dict get $point clamp_share} [expr {3.20678e-20 / 1.50155e-6}]
+check d3_above_vbn {dict get $point d3_above_vbn_mv} [expr {1000.0 * (0.369555 - 0.364953)}]
+
+# The floor share is the largest of the three codes, wherever it falls
+set other $values
+dict set other clamp_minus63_a 3e-9
+check clamp_share_last {dict get [optable::point $other] clamp_share} [expr {3e-9 / 1.49781e-6}]
+set other $values
+dict set other clamp_code0_a 2e-9
+check clamp_share_first {dict get [optable::point $other] clamp_share} [expr {2e-9 / 1.5006e-6}]
 
 # Swapped trips give a negative step, which must fail
 set swapped $values

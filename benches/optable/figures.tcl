@@ -4,7 +4,7 @@ namespace eval optable {
     # values the deck prints at each corner
     variable required {
         trip_code0_v trip_plus8_v trip_minus8_v trip_plus63_v trip_minus63_v
-        i3_a i4_a gm4_s unit_a half_a margin_m5_v margin_ib_v margin_mcg_v d3_v
+        i3_a i4_a gm4_s unit_a half_a margin_m5_v margin_ib_v margin_mcg_v d3_v vbn_v
         clamp_code0_a fold_code0_a clamp_plus63_a fold_plus63_a clamp_minus63_a fold_minus63_a
     }
     # codes of the step, and the units at full scale with the half unit
@@ -67,6 +67,7 @@ proc optable::point {values} {
         margin_ib_mv [expr {$margin_ib_v * 1000.0}] \
         margin_mcg_mv [expr {$margin_mcg_v * 1000.0}] \
         d3_v $d3_v \
+        d3_above_vbn_mv [expr {1000.0 * ($d3_v - $vbn_v)}] \
         step_mv $step \
         gm_id [expr {$gm4_s / $i4_a}] \
         range_up_mv [expr {1000.0 * ($trip_plus63_v - $trip_code0_v)}] \

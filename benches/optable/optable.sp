@@ -36,7 +36,7 @@ set num_threads=1
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-save v(out) v(vsup)
+save v(out) v(vsup) v(xdut.vbn)
 
 * states 1 to 5: code 0, +8 and -8 with the half unit off, then +63 and -63
 * with it on. Each trip is a coarse sweep and then a 5 uV sweep around it.
@@ -127,6 +127,7 @@ foreach state 1 2 3 4 5
     echo margin_ib_v = $&marginb
     echo margin_mcg_v = $&margincg
     echo d3_v = $&d3
+    echo vbn_v = $&v(xdut.vbn)
   end
 end
 quit 0

@@ -168,14 +168,15 @@ foreach {process mos res cap vdd} $processes {
 lappend lines ""
 lappend lines "## Saturation margins"
 lappend lines ""
-lappend lines [row {Process {Temperature (C)} {M5 (mV)} {Ib (mV)} {Mcg (mV)} {d3 (V)}}]
-lappend lines "|---|---|---|---|---|---|"
+lappend lines [row {Process {Temperature (C)} {M5 (mV)} {Ib (mV)} {Mcg (mV)} {d3 (V)} {d3 - vbn (mV)}}]
+lappend lines "|---|---|---|---|---|---|---|"
 foreach {process mos res cap vdd} $processes {
     foreach temp $temperatures {
         set point [dict get $points [list $process $temp]]
         lappend lines [row [list $process $temp \
             [format %.0f [dict get $point margin_m5_mv]] [format %.0f [dict get $point margin_ib_mv]] \
-            [format %.0f [dict get $point margin_mcg_mv]] [format %.3f [dict get $point d3_v]]]]
+            [format %.0f [dict get $point margin_mcg_mv]] [format %.3f [dict get $point d3_v]] \
+            [format %+.0f [dict get $point d3_above_vbn_mv]]]]
     }
 }
 lappend lines ""
