@@ -59,4 +59,6 @@ The operating-point table (`make optable`, schematic, in doc/notes/operating-poi
 | Ib | 80 mV | ff, 125 C, 1.32 V |
 | Mcg | 91 mV | ss, -40 C, 1.08 V |
 
+The drift bench, which trims each mismatch sample at 27 C and 1.2 V and reads it at the four supply and temperature extremes, gives a worst offset of 1.54 mV at typical, 1.40 mV at slow_cold and 1.24 mV at fast_hot over 16 samples each (schematic), against 5.24 mV at typical in the first circuit. The trim bench at typical finds codes from -8 to +10 on the same samples.
+
 d3 sits at 0.318 V (ff), 0.348 V (tt) and 0.379 V (ss) at 125 C, a little above the 0.25 to 0.3 V first aimed at, because it follows vbn. Mcg's margin at slow_cold is what limits it from above, and that margin is 91 mV.
