@@ -37,7 +37,7 @@ Mcg stays at 1 um. A 2 um version was tried and cost 6 degrees of the mirror loo
 
 ## The DAC
 
-The unit is a PMOS source, not an NMOS sink. In the first circuit the unit came from a weak-inversion NMOS diode, and at ff and 125 C an NMOS finger of 1 um by 4 um at 20 nA sits at a VGS of about 0.05 V, below its own saturation voltage. Its saturated copies then carried 25% (tt, 27 C) to 77% (ff, 125 C) more than the diode in the same single-device runs, which is most of why the first circuit's unit rose 16% hot. A PMOS diode at the same current sits at 0.2 V (ff, 125 C) to 0.42 V (ss, -40 C), and its copies at 0.3 V and 0.8 V of source-drain voltage stay within 0.6% and 1.6% of it.
+The unit is a PMOS source, not an NMOS sink. In the first circuit the unit came from a weak-inversion NMOS diode, and at ff and 125 C an NMOS finger of 1 um by 4 um at 20 nA sits at a VGS of about 0.05 V, below its own saturation voltage. Its saturated copies then carried 25% (tt, 27 C) to 77% (ff, 125 C) more than the diode in the same single-device runs, which is the likely cause of the first circuit's unit rising 16% hot (not isolated on that circuit). A PMOS diode at the same current sits at 0.2 V (ff, 125 C) to 0.42 V (ss, -40 C), and its copies at 0.3 V and 0.8 V of source-drain voltage stay within 0.6% and 1.6% of it.
 
 Each bit is 2^k source fingers whose current is steered, never switched off: a PMOS switch with its gate at ground passes it to the sum node, and another dumps it to ground. The off switch of each pair has its gate at vdd and both ends below 1 V. The sum goes to ia (trim6 high, raising the trip to I4 = I3 + It) or to v1 (trim6 low, lowering it to I4 = I3 - It) through transmission gates, because ia sits too low for a PMOS switch at slow_cold and v1 too high for an NMOS one. Sourcing into v1 leaves M1 and M2 at I3 + I4 - It at the lowest code, so the mirror carries less current there than the first circuit's sink on ia did.
 
