@@ -22,13 +22,13 @@ xswitch_b slice_source_b win_a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.3
 xswitch_b_off slice_source_b hyst_off vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Gate line switches
-xselect_an g win_a ia vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 8 kohm with xselect_ap at 0.45 V, slow_cold
-xselect_ap g win_b ia vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xselect_a_off g hyst_off ia vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds g on ia with hysteresis off
-xselect_bn select_b win_b ib vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xselect_bp select_b win_a ib vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xselect_b_on g hyst_en select_b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens the ib side with hysteresis off
-xselect_b_hold select_b hyst_off ib vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ keeps select_b off the float then
+xselect_an g win_a ia vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long for a lower threshold, so it passes 0.55 V at slow_cold
+xselect_ap g win_b ia vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xselect_a_off g hyst_off ia vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds g on ia with hysteresis off
+xselect_bn select_b win_b ib vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xselect_bp select_b win_a ib vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xselect_b_on g hyst_en select_b vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ opens the ib side with hysteresis off
+xselect_b_hold select_b hyst_off ib vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ties select_b to ib with hysteresis off, so it never floats
 
 * Output stage
 xsense_a mirror ia vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -7,4 +7,4 @@ In the first circuit, with the larger hysteresis slice (W = 0.3 um, L = 12 um), 
 Most of the time was spent in the load latch. After the step the losing node ib rose at 1.2 to 1.6 mV/ns, a net current of about 0.4 uA into roughly 0.25 pF, because the cross-coupled and diode gates of both sides hung on both nodes.
 
 ## Fix
-In the redesigned loads all load gates sit on the gate line g, which the winning node drives, so the losing node carries only drains and the output stage's gate, about 50 fF. The delay bench gives 23 to 58 ns at every corner and code except fast_hot code -63, where it gives 107 ns because the present trim DAC leaves the latch little current there (schematic, gain_stage-latch note).
+In the redesigned loads all load gates sit on the gate line g, which the winning node drives, so the losing node carries only drains and the output stage's gate, about 50 fF. With the PMOS trim DAC the delay bench gives 31 to 50 ns at typical, slow_hot and fast_hot for all three codes (schematic); at slow_cold and fast_cold its sweeps stop with a failed operating point (gain_stage-latch-dc-sweep note).

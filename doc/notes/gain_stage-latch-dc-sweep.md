@@ -21,6 +21,8 @@ The trigger brought a second, numerical failure. The trim bench stopped with "ti
 | weaker trigger feedback (0.15 um by 1 um, then 0.3 um by 0.5 um) | the floating state came back at slow_cold, or the operating point failed at two corners | not run |
 | 4 fF of MOS capacitance on the trigger's inner nodes | the operating point failed at slow_cold | not run |
 
-The second row is the circuit on this branch. We also tried to do without the trigger: two long NMOS resistors (0.15 um by 20 um, near 1 Mohm) holding g between the nodes, which carry nothing at the decision. With plain inverters that version ran every trip-bench sweep, but the resistor on ib loaded the node during the search, and 6 of 16 trimmed offsets at typical exceeded 1 mV (worst 2.89 mV). Opening that resistor with hysteresis off, or keeping only the one on ia, brought back operating point failures at one to three corners of the trip bench. Every failing case went through ngspice's fallback to a transient operating point at a fold of the sweep, and that fallback is what each small change of the select logic moved.
+The second row, with the switches later made 0.5 um long (below), is the circuit on this branch. We also tried to do without the trigger: two long NMOS resistors (0.15 um by 20 um, near 1 Mohm) holding g between the nodes, which carry nothing at the decision. With plain inverters that version ran every trip-bench sweep, but the resistor on ib loaded the node during the search, and 6 of 16 trimmed offsets at typical exceeded 1 mV (worst 2.89 mV). Opening that resistor with hysteresis off, or keeping only the one on ia, brought back operating point failures at one to three corners of the trip bench. Every failing case went through ngspice's fallback to a transient operating point at a fold of the sweep, and that fallback is what each small change of the select logic moved.
 
-The failure left open is typical sample 5 of the trim bench.
+With the PMOS trim DAC and the new fold and vr floor, the tripped ib node sits at 0.54 V at slow_cold. The 0.13 um switch in series with the ib side no longer passed it, g was left on leakage again, and the slow_cold trip bench needed a transient operating point at nearly every sweep point (246 in 15 minutes before it was stopped). All switches on g are now 0.5 um long. The trip bench then runs at typical, slow_hot, fast_cold and fast_hot and at slow_cold code zero, but the slow_cold sweeps of codes -63 and +63 and the delay bench's sweeps at slow_cold and fast_cold still stop with a failed operating point, and 1 of 16 trim samples at typical stops at a Schmitt edge. Moving the slice switches into the drains made slow_cold worse again. One transient operating point at slow_cold (inp 0.32 V, scratch deck) left the core itself in a second state, with v1 at 0.58 V, vr at 0.81 V and h at 1.02 V.
+
+These failures are open.

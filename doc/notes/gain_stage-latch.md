@@ -8,7 +8,7 @@ The gain stage compares ia with twice ib. Both currents sink into NMOS loads tha
 | xload_b | 21 x (0.15 um by 4 um) | load on ib |
 | xslice_a | 2 x (0.15 um by 4 um) on ia | on while ib wins, and with hysteresis off |
 | xslice_b | 1 x (0.175 um by 4 um) on ib | on while ia wins, and with hysteresis off |
-| xselect_* | NMOS 2 um by 0.13 um with PMOS 2 um by 0.13 um | join g to the winning node |
+| xselect_* | NMOS 4 um by 0.5 um with PMOS 2 um by 0.5 um | join g to the winning node |
 | xschmitt_*, xwin_* | 0.3 um and 0.6 um by 0.13 um | Schmitt trigger on outg, select lines win_a and win_b |
 | xedge_* | 1 um by 1 um | about 10 fF on each select line |
 | xsense_*, xmirror_* | unchanged from the first circuit | output stage into outg |
@@ -32,7 +32,7 @@ While ia wins, g is on ia, xslice_b is on and xslice_a is off. ib rises until th
 
     ia / ib = A / (B + Sb)        (rising)
 
-where A, B, Sb and Sa are the strengths of xload_a, xload_b, xslice_b and xslice_a. While ib wins the falling trip is ia / ib = (A + Sa) / B, and with hysteresis off both slices are on, g stays on ia and the trip is ia / ib = (A + Sa) / (B + Sb). The switches carry nothing at the trip, because both of their ends are at the same voltage. So the falling side is saturated at the trip at every corner by construction: its load has VDS = VGS, like a diode. What is left is headroom. At the trip the nodes sit at the loads' VGS, about 0.44 V at slow_cold and 0.17 V at fast_hot, while v1 is at 0.78 V and 0.56 V (trip bench deck at code zero, schematic), so M4 keeps at least 0.34 V. The switches must pass 0.45 V with 1.08 V on their gates at slow_cold, where one NMOS and PMOS pair measures about 8 kohm (single-device operating point).
+where A, B, Sb and Sa are the strengths of xload_a, xload_b, xslice_b and xslice_a. While ib wins the falling trip is ia / ib = (A + Sa) / B, and with hysteresis off both slices are on, g stays on ia and the trip is ia / ib = (A + Sa) / (B + Sb). The switches carry nothing at the trip, because both of their ends are at the same voltage. So the falling side is saturated at the trip at every corner by construction: its load has VDS = VGS, like a diode. What is left is headroom. At the trip the nodes sit at the loads' VGS, about 0.44 V at slow_cold and 0.17 V at fast_hot, while v1 is at 0.78 V and 0.56 V (trip bench deck at code zero, schematic), so M4 keeps at least 0.34 V. The switches must pass the winning node with 1.08 V on their gates at slow_cold. With the present core the tripped ib node sits at 0.54 V there, which a 0.13 um NMOS (threshold 0.51 V before body effect) no longer passes, so the switches are 0.5 um long. A 0.13 um pair measured about 8 kohm at 0.45 V (single-device operating point).
 
 With ia = I3 + I4 and ib = I4, the input-referred trip is Vd = -ln(ia/ib - 1) / (gm/ID of M4). With sa = Sa/A and sb = Sb/B near 0.05,
 
@@ -42,13 +42,13 @@ Only the pair's gm/ID moves it. The finger ratios give ln(I4 rise / I4 fall) = 0
 
 | Corner | gm/ID of M4 at 2.5 uA (gmid note) | Predicted hysteresis, code zero | Trip bench, code zero |
 |---|---|---|---|
-| typical | 19.6 | 10.3 mV | 10.0 mV |
-| slow_cold | 23.4 | 8.6 mV | 9.2 mV |
-| slow_hot | 15.5 | 13.0 mV | 12.8 mV |
-| fast_cold | 23.7 | 8.5 mV | 7.6 mV |
-| fast_hot | 15.8 | 12.8 mV | 10.3 mV |
+| typical | 19.6 | 10.3 mV | 10.2 mV |
+| slow_cold | 23.4 | 8.6 mV | 8.8 mV |
+| slow_hot | 15.5 | 13.0 mV | 13.2 mV |
+| fast_cold | 23.7 | 8.5 mV | 8.2 mV |
+| fast_hot | 15.8 | 12.8 mV | 12.6 mV |
 
-The trip bench figures are dc sweeps on the schematic. The prediction uses the gm/ID of M4 alone at 2.5 uA and ignores the rest of the input stage, which explains most of the gap at fast_hot. At the full-scale codes the trip sits at another I4 and so at another gm/ID: with the present DAC the bench gives 9.8 to 15.4 mV at +63, and 7.0 to 9.3 mV at -63 except at the fast corners (below).
+The trip bench figures are dc sweeps on the schematic with the PMOS trim DAC; the gm/ID column comes from the first circuit's input stage. The prediction uses the gm/ID of M4 alone at 2.5 uA and ignores the rest of the input stage, which explains the remaining gaps. At the full-scale codes the trip sits at another I4 and so at another gm/ID: with the present DAC the bench gives 9.4 to 14.8 mV at +63 and 6.7 to 11.3 mV at -63 (results below).
 
 ## Inversion level
 
@@ -68,24 +68,43 @@ The loads take a larger share of the untrimmed offset than the 0.95 mV planned i
 
 ## Delay
 
-Before the step ib is 50 mV below its trip and the ib node sits near ground, pulled down by xload_b. 20 mV past the trip, I4 has grown by exp(0.02 gm/ID), which is 48% at typical and 36% at slow_hot, and about half of that growth, 0.45 to 0.6 uA, charges the ib node. The node carries drains only (xload_b, xslice_b, the switches, M4 and wires) and the gate of xsense_b, about 50 fF, and must rise about 0.35 V to meet ia. That takes 20 to 30 ns, and the input stage adds 15 to 20 ns. The delay bench gives 23 to 39 ns at code zero.
+Before the step ib is 50 mV below its trip and the ib node sits near ground, pulled down by xload_b. 20 mV past the trip, I4 has grown by exp(0.02 gm/ID), which is 48% at typical and 36% at slow_hot, and about half of that growth, 0.45 to 0.6 uA, charges the ib node. The node carries drains only (xload_b, xslice_b, the switches, M4 and wires) and the gate of xsense_b, about 50 fF, and must rise about 0.35 V to meet ia. That takes 20 to 30 ns, and the input stage adds 15 to 20 ns. The delay bench gives 26 to 42 ns at code zero wherever it ran.
 
-At code -63 the latch runs on I4 = I3 - It at the trip. With the present DAC (full scale near 0.88 I4, about 3 uA at fast_hot against I3 of 1.65 uA) little is left at fast_hot, and the bench gives 107 ns there. With a full scale near 0.5 I4, I4 is 1.25 uA at the trip and the estimate is about twice the code-zero figure.
+At code -63 the latch runs on I4 = I3 - It at the trip. With a full scale near 0.5 I4, as in the present DAC, I4 is 1.25 uA there and the estimate is at most twice the code-zero figure; the bench gives 40 to 50 ns. The earlier DAC (full scale near 0.88 I4, about 3 uA at fast_hot against I3 of 1.65 uA) left almost nothing at fast_hot, where the bench gave 107 ns.
 
 ## Results
 
-All figures are from the schematic (core not drawn), `signoff sim` on this branch with the trim DAC as on main (full scale about 0.88 I4). The trim bench ran 16 samples at each process, at 27 C and 1.2 V.
+All figures are from the schematic (core not drawn), `signoff sim` on this branch. Two sets are given, because the trim DAC and the input stage changed while the latch was designed.
+
+With the PMOS trim DAC, whose full scale tracks I4, the new fold and vr floor, and the switches at 0.5 um:
 
 | Row | Bench | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| hysteresis, code 0 (mV) | trip | 10.0 | 9.2 | 12.8 | 7.6 | 10.3 |
-| hysteresis, code -63 (mV) | trip | 7.1 | 7.0 | 9.3 | 5.4 | 0.9 |
-| hysteresis, code +63 (mV) | trip | 12.2 | 12.0 | 15.4 | 9.8 | 14.6 |
+| hysteresis, code 0 / -63 / +63 (mV) | trip | 10.2 / 8.4 / 11.6 | 8.8 / no value / no value | 13.2 / 11.3 / 14.8 | 8.2 / 6.7 / 9.4 | 12.6 / 11.2 / 14.0 |
+| delay, code 0 / -63 / +63 (ns) | delay | 32.8 / 39.6 / 31.4 | no value | 41.5 / 50.4 / 39.3 | 26.3 / no value | 33.3 / 39.9 / 32.2 |
+| wrong decisions | function, startup | 0 | 0 | 0 | 0 | 0 |
+| power, worst (uW) | power | 39.1 | | | | |
+
+At slow_cold the sweeps of codes -63 and +63, and at slow_cold and fast_cold the delay bench's sweeps, stop with a failed operating point (gain_stage-latch-dc-sweep note).
+
+| Trim bench, PMOS trim DAC, 27 C, 1.2 V | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| samples that ran | 15 of 16 (sample 14 stopped at a Schmitt edge, 84.7 us) | 15 of 16 (sample 13, 86.1 us) | 16 of 16 |
+| offset_abs_mv, worst | 0.29 | 0.91 | 0.51 |
+| hysteresis_mv | 10.10 to 11.45 | 10.45 to 11.95 | 9.79 to 11.16 |
+| midpoint shift, mean and sigma (mV) | +0.02, 0.14 | -0.21, 0.20 | +0.14, 0.20 |
+| midpoint shift, worst magnitude (mV) | 0.30 | 0.71 | 0.44 |
+
+With the first trim DAC (full scale near 0.88 I4), the first fold and floor, and the switches at 0.13 um, every sweep ran:
+
+| Row | Bench | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| hysteresis, code 0 / -63 / +63 (mV) | trip | 10.0 / 7.1 / 12.2 | 9.2 / 7.0 / 12.0 | 12.8 / 9.3 / 15.4 | 7.6 / 5.4 / 9.8 | 10.3 / 0.9 / 14.6 |
 | delay, code 0 / -63 / +63 (ns) | delay | 29 / 40 / 29 | 27 / 33 / 23 | 39 / 58 / 36 | 23 / 31 / 24 | 38 / 107 / 37 |
 | power, worst (uW) | power | 43.9 | | | | |
 | wrong decisions | function, startup | 0 | 0 | 0 | 0 | 0 |
 
-| Trim bench, 27 C, 1.2 V | typical | slow_cold | fast_hot |
+| Trim bench, first trim DAC, 27 C, 1.2 V | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | samples that ran | 15 of 16 | 16 of 16 | 16 of 16 |
 | offset_abs_mv, worst | 0.66 | 0.69 | 0.56 |
@@ -93,12 +112,12 @@ All figures are from the schematic (core not drawn), `signoff sim` on this branc
 | midpoint shift, mean and sigma (mV) | -0.03, 0.16 | -0.19, 0.17 | +0.14, 0.15 |
 | midpoint shift, worst magnitude (mV) | 0.26 | 0.43 | 0.43 |
 
-Sample 5 at typical stopped with "timestep too small" at a Schmitt edge (85.8 us, hysteresis on), so the rows offset_trimmed and hysteresis_mismatch give no value there (gain_stage-latch-dc-sweep note).
+There, code -63 starved the latch at the fast corners, because that DAC's full scale (about 3 uA at fast_hot against I3 of 1.65 uA) left I4 at a few hundred nA at the trip. The present DAC fixes that: code -63 gives 6.7 to 11.3 mV and at most 50 ns wherever the benches ran.
 
-The measured hysteresis spread (sigma 0.5 mV) is close to the predicted 0.42 mV. The midpoint shift has a sigma near the predicted 0.21 mV, but its mean moves with process: a static dc sweep on and off (scratch deck, 27 C, 1.2 V, code zero, no mismatch) gives -0.02 mV at tt, -0.19 mV at ss and +0.15 mV at ff, the same means as the trim bench. The 0.175 um slice finger next to 0.15 um load fingers is the likely cause, since a narrow-width effect differs by process. The shift therefore misses its 0.3 mV budget, with 0.43 mV worst over the 47 samples that ran.
+The measured hysteresis spread (sigma 0.5 mV) is close to the predicted 0.42 mV. The midpoint shift has a sigma near the predicted 0.21 mV, but with the first trim DAC its mean moved with process: a static dc sweep on and off (scratch deck, 27 C, 1.2 V, code zero, no mismatch) gave -0.02 mV at tt, -0.19 mV at ss and +0.15 mV at ff, the same means as the trim bench. The 0.175 um slice finger beside 0.15 um load fingers is the likely cause, since a narrow-width effect differs by process. The shift therefore misses its 0.3 mV budget: 0.43 mV worst with the first trim DAC and 0.71 mV with the PMOS trim DAC, where the slow_cold mean is -0.21 mV and its worst sample (14) also gives the worst trimmed offset (0.91 mV).
 
 ## Open items
 
-- Code -63 with the present DAC starves the latch at the fast corners: 5.4 mV at fast_cold and 0.9 mV at fast_hot, and 107 ns at fast_hot. The latch ratio is the same at every code; the trip there sits at an I4 of a few hundred nA. A DAC with a full scale near 0.5 I4 at every corner gives 1.25 uA there. A scratch copy with the unit current scaled by 4/7 at every corner gave 6.9 mV at fast_cold code -63 (trip bench, earlier slice sizes); it does not track I4 hot, so it says nothing about fast_hot.
-- Midpoint shift over mismatch: 0.43 mV worst against 0.3 mV. The next step is slices made of the same 0.15 um fingers as the loads, with the second-order term taken up by one extra finger on xload_a, followed by larger slices.
-- One trim sample of 48 stops in the simulator at a Schmitt edge.
+- At slow_cold and fast_cold the trip and delay benches stop with a failed operating point with the PMOS trim DAC. A transient operating point at slow_cold also found the core in a second state (v1 0.58 V, vr 0.81 V, h 1.02 V, ib 0.20 V at inp 0.32 V, scratch deck) that the first circuit's gain stage never led the simulator to.
+- One trim sample in 16 at typical and at slow_cold stops in the simulator at a Schmitt edge, at the slow rising trip of the first triangle.
+- Midpoint shift over mismatch: 0.71 mV worst against 0.3 mV. The next step is slices made of the same 0.15 um fingers as the loads, with the second-order term taken up by one extra finger on xload_a, followed by larger slices.
