@@ -4,12 +4,32 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 
-.PHONY: all rtl test signoff function gmid clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: rtl
+.PHONY: all rtl layout layout-picture rules test signoff function gmid clean
+
+all: rtl layout
 
 rtl:
 	$(MAKE) -C rtl
+
+# Drawn core: build/layout/core.gds, and a flat copy for the rule measurements.
+# The old files go first, so that a failed run leaves nothing behind.
+layout:
+	rm -f build/layout/core.gds build/layout/core_flat.mag
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 \
+		|| { tail -n 20 build/layout/core.log; exit 1; }
+	test -s build/layout/core.gds && test -s build/layout/core_flat.mag
+	grep '^core:' build/layout/core.log
+
+# Picture of the drawn core for the docs
+layout-picture: layout
+	tclsh layout/picture.tcl build/layout/core.gds doc/core-layout.png
+
+# The project's own measurement of LU.b and the wide-metal spacing rule
+rules: layout
+	tclsh layout/rules.tcl build/layout/core_flat.mag
 
 # Project tests: the measurement code and the trim search bench
 test: rtl

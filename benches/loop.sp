@@ -64,6 +64,12 @@ xwire_vcg vcg 0 cparasitic c=10f
 xwire_outg outg 0 cparasitic c=5f
 xwire_out out 0 cparasitic c=10f
 
+* wire loads inside input_stage and trim_dac, whose subcircuits carry none;
+* these are the estimates the core had before its layout was extracted
+xwire_h xinput.h 0 cparasitic c=2f
+xwire_sum xdac.sum 0 cparasitic c=5f
+xwire_gate xdac.unit_gate 0 cparasitic c=5f
+
 .control
 set num_threads=1
 set wr_singlescale

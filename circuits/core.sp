@@ -5,8 +5,4 @@
 .subckt core vdd vss inp inn vbn vbp vcg trim0 trim1 trim2 trim3 trim4 trim5 trim6 half v1 ia ib
 xinput vdd vss inp inn vbn vbp vcg v1 vr vr ia ib input_stage
 xdac vdd vss vbn trim0 trim1 trim2 trim3 trim4 trim5 trim6 half v1 ia trim_dac
-
-* wire loads
-xwire_vr vr vss cparasitic c=5f
-xwire_v1 v1 vss cparasitic c=8f
 .ends core

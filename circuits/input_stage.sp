@@ -28,5 +28,4 @@ xmfl h x vrd vss sg13_lv_nmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u 
 xmlh h vbp vdd vdd sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 0.15 uA, the sensor's threshold
 xmpc vrd h vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ clamp, wide for the tripped current
 xmcc vdd h vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate capacitor, damps the clamp loop
-xwire_h h vss cparasitic c=2f
 .ends input_stage

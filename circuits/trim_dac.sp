@@ -73,8 +73,4 @@ xmsteer_v1 v1 trim6 sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u 
 xmsteer_ia ia sign_b sum vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sign 0 lowers it
 xminv_n sign_b trim6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminv_p sign_b trim6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
-
-* wire loads
-xwire_sum sum vss cparasitic c=5f
-xwire_gate unit_gate vss cparasitic c=5f
 .ends trim_dac
