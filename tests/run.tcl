@@ -1,4 +1,4 @@
-# Project tests: measurement code and the trim search testbench
+# Project tests: measurement code, rule measurements and the trim search testbench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -26,6 +26,7 @@ proc run_suite {name command} {
 }
 
 run_suite measure {tclsh tests/measure_test.tcl}
+run_suite rules {tclsh tests/rules_test.tcl}
 run_suite trim_search {make -s -C rtl test}
 
 puts "$passed passed, $failed failed"

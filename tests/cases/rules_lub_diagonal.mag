@@ -1,0 +1,11 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< properties >>
+string generated_by tests/rule_cases.tcl
+<< ndiffc >>
+rect 0 0 200 200
+<< psubdiffcont >>
+rect 2400 2400 2432 2432
+<< end >>

@@ -1,0 +1,10 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< properties >>
+string generated_by tests/rule_cases.tcl
+<< metal1 >>
+rect 0 0 1000 62
+rect 0 102 1000 142
+<< end >>

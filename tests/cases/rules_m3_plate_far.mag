@@ -1,0 +1,10 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 0
+<< properties >>
+string generated_by tests/rule_cases.tcl
+<< metal3 >>
+rect 0 0 2100 2400
+rect 2230 0 2270 2200
+<< end >>
