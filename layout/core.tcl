@@ -424,6 +424,8 @@ if {[catch {
             rect nwell [expr {$left - $half_ring - $well_margin}] [expr {[lindex $ties 0] - $half_tie - $well_margin}] \
                 [expr {$right + $half_ring + $well_margin}] [expr {[lindex $ties end] + $half_tie + $well_margin}]
         }
+        puts [format "core: region %s, ring %.2f to %.2f um by %.2f to %.2f um" $region \
+            $left $right [lindex $ties 0] [lindex $ties end]]
         dict set region_info $region [dict create top $top left $left right $right \
             top_tie [lindex $ties end] tie_net $tie_net]
     }
