@@ -36,29 +36,41 @@ set regions {
     lim   {d2   1 30.45 {pmos}}
 }
 
-# Rows, bottom to top within each region. A device is {size left gate right};
-# {at X} puts the next device's left edge at X um. T lanes (above the row) carry the source and
-# drain nets, B lanes (below it) the gate nets; a lane may hold several nets
-# side by side. A terminal on its region's tie net goes to the tie strips in
-# Metal1 and needs no lane.
+# Device groups. A device is {size left gate right}, and {at X} puts the
+# next device's left edge at X um. Dummies have every terminal on the net
+# of their well or substrate.
 
-# pair array: M3 (A) and M4 (B), four units each, with a dummy ring
+# pair array: M3 (A) and M4 (B), four units each, inside a dummy ring
 set pair_a {pair d3 inp v1}
 set pair_b {pair ib inn v1}
 set pair_d {pair v1 v1 v1}
-set rows {}
-lappend rows [list pair_0 pair [lrepeat 6 $pair_d] {{} {}} {{} {}}]
-lappend rows [list pair_1 pair [list $pair_d $pair_a $pair_b $pair_b $pair_a $pair_d] {d3 ib} {inp inn}]
-lappend rows [list pair_2 pair [list $pair_d $pair_b $pair_a $pair_a $pair_b $pair_d] {ib d3} {inn inp}]
-lappend rows [list pair_3 pair [lrepeat 6 $pair_d] {{} {}} {{} {}}]
+set pair_rows [list \
+    [lrepeat 6 $pair_d] \
+    [list $pair_d $pair_a $pair_b $pair_b $pair_a $pair_d] \
+    [list $pair_d $pair_b $pair_a $pair_a $pair_b $pair_d] \
+    [lrepeat 6 $pair_d]]
 
-# M1 (A) and M2 (B) interdigitated between dummies
+# M1 (A) and M2 (B) interdigitated between dummies, and the series limiter
 set mirror_a {mirror v1 vr vdd}
 set mirror_b {mirror d2 vr vdd}
 set mirror_d {mirror vdd vdd vdd}
+set mirror_row [list $mirror_d $mirror_a $mirror_b $mirror_b $mirror_a \
+    $mirror_a $mirror_b $mirror_b $mirror_a $mirror_d]
+set limiter_a {limiter ia inn d2}
+set limiter_d {limiter d2 d2 d2}
+set limiter_row [list $limiter_d $limiter_a $limiter_a $limiter_a $limiter_a $limiter_d]
 
-# trim DAC unit array: bit number, g for the unit diode, d for a dummy.
-# Every bit and the diode have their centroid on the centre unit.
+# fold and floor devices
+set fold_nmos {
+    {fold_sink vss vbn d3} {fold_gate d3 vcg vr} {sensor vr x h} {shift x x y} {replica_sink y vbn vss}
+}
+set fold_pmos {
+    {fold_source vr vbp vdd} {replica y y vdd} {shift_source x vbp vdd} {sensor_load h vbp vdd}
+    {clamp vr h vdd} {clamp vr h vdd} {damp vdd h vdd}
+}
+
+# DAC unit array: bit number, g for the unit diode, d for a dummy, top row
+# first. Every bit and the diode have their centroid on the centre unit.
 set dac_map {
     {d d d d d d d d d d d}
     {d 5 5 5 5 5 5 5 5 5 d}
@@ -86,6 +98,39 @@ set dac_lanes {
     {{} {} {}}
 }
 
+# DAC switches: per bit the on switch, the dump switch and the inverter's
+# NMOS, then the sign steering; each inverter PMOS stands above its bit
+set dac_switches {}
+set dac_inverters {}
+set left 3.0
+foreach bit {0 1 2 3 4 5 half} {
+    if {$bit eq "half"} {
+        set code half
+        set node bit_half
+    } else {
+        set code trim$bit
+        set node bit$bit
+    }
+    lappend dac_switches [list dac_switch sum $code $node] [list dac_switch $node ${code}_b vdd] \
+        [list dac_inv_n ${code}_b $code vss]
+    lappend dac_inverters [list at $left] [list dac_inv_p ${code}_b $code vdd]
+    set left [expr {$left + 4.97}]
+}
+lappend dac_switches {dac_steer v1 trim6 sum} {dac_steer sum sign_b ia} {dac_inv_n sign_b trim6 vss}
+lappend dac_inverters {at 37.54} {dac_inv_p sign_b trim6 vdd}
+
+# DAC reference: the half unit, the series taps and the PMOS divider
+set dac_reference_nmos {
+    {dac_half bit_half unit_gate vss}
+    {dac_tap vss vbn tap3} {dac_tap tap3 vbn tap2} {dac_tap tap2 vbn tap1} {dac_tap tap1 vbn pref}
+}
+set dac_divider [concat [lrepeat 6 {dac_mirror pref pref vdd}] {{dac_mirror unit_gate pref vdd}}]
+
+# Rows, bottom to top within each region: name, region, devices, T lanes
+# (above the row, sources and drains) and B lanes (below it, gates). A lane
+# may hold several nets side by side. A terminal on its region's tie net
+# goes to the tie strips in Metal1 and needs no lane.
+set rows {}
 set index 0
 foreach line [lreverse $dac_map] lanes [lreverse $dac_lanes] {
     set devices {}
@@ -100,64 +145,21 @@ foreach line [lreverse $dac_map] lanes [lreverse $dac_lanes] {
     lappend rows [list dac_$index dac $devices $lanes $gates]
     incr index
 }
-
-# DAC switches: per bit the on switch, the dump switch and the inverter's NMOS
-set devices {}
-foreach bit {0 1 2 3 4 5 half} {
-    if {$bit eq "half"} {
-        set code half
-        set node bit_half
-    } else {
-        set code trim$bit
-        set node bit$bit
-    }
-    lappend devices [list dac_switch sum $code $node]
-    lappend devices [list dac_switch $node ${code}_b vdd]
-    lappend devices [list dac_inv_n ${code}_b $code vss]
-}
-lappend devices {dac_steer v1 trim6 sum} {dac_steer sum sign_b ia} {dac_inv_n sign_b trim6 vss}
-lappend rows [list switch dac $devices \
+lappend rows [list switch dac $dac_switches \
     {sum vdd {bit0 bit1 bit2 bit3 bit4 bit5 bit_half ia} {trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b half_b sign_b} v1} \
     {{trim0 trim1 trim2 trim3 trim4 trim5 half trim6} {trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b half_b sign_b}}]
-
-# fold and floor NMOS, the half unit, and the DAC reference stack
-lappend rows [list reference dac {
-    {fold_sink vss vbn d3} {fold_gate d3 vcg vr} {sensor vr x h} {shift x x y} {replica_sink y vbn vss}
-    {dac_half bit_half unit_gate vss}
-    {dac_tap vss vbn tap3} {dac_tap tap3 vbn tap2} {dac_tap tap2 vbn tap1} {dac_tap tap1 vbn pref}
-} {{d3 h y tap3 tap1} {vr x bit_half tap2 pref}} {vbn {vcg x unit_gate}}]
-
-# inverter PMOS, each above its bit's switches
-set devices {}
-set left 3.0
-foreach code {trim0 trim1 trim2 trim3 trim4 trim5 half} {
-    lappend devices [list at $left] [list dac_inv_p ${code}_b $code vdd]
-    set left [expr {$left + 4.97}]
-}
-lappend devices {at 37.54} {dac_inv_p sign_b trim6 vdd}
-lappend rows [list inverters pmos $devices \
+lappend rows [list reference dac [concat $fold_nmos $dac_reference_nmos] \
+    {{d3 h y tap3 tap1} {vr x bit_half tap2 pref}} {vbn {vcg x unit_gate}}]
+lappend rows [list inverters pmos $dac_inverters \
     {{trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b half_b sign_b}} \
     {{trim0 trim1 trim2 trim3 trim4 trim5 half trim6}}]
-
-# fold source, floor replica, level shift source, sensor load, clamp and
-# its gate capacitor, then the DAC's PMOS divider
-set devices {
-    {fold_source vr vbp vdd} {replica y y vdd} {shift_source x vbp vdd} {sensor_load h vbp vdd}
-    {clamp vr h vdd} {clamp vr h vdd} {damp vdd h vdd}
-}
-for {set unit 0} {$unit < 6} {incr unit} {
-    lappend devices {dac_mirror pref pref vdd}
-}
-lappend devices {dac_mirror unit_gate pref vdd}
-lappend rows [list fold pmos $devices {vr {x h pref} {y unit_gate}} {{vbp pref} h y}]
-
-lappend rows [list mirror pmos [list $mirror_d $mirror_a $mirror_b $mirror_b $mirror_a \
-    $mirror_a $mirror_b $mirror_b $mirror_a $mirror_d] {v1 d2} {vr}]
-
-# series limiter in its own well on d2
-set limiter_d {limiter d2 d2 d2}
-set limiter_a {limiter ia inn d2}
-lappend rows [list limiter lim [list $limiter_d $limiter_a $limiter_a $limiter_a $limiter_a $limiter_d] {ia} {inn}]
+lappend rows [list fold pmos [concat $fold_pmos $dac_divider] {vr {x h pref} {y unit_gate}} {{vbp pref} h y}]
+lappend rows [list mirror pmos $mirror_row {v1 d2} {vr}]
+lappend rows [list limiter lim $limiter_row {ia} {inn}]
+lappend rows [list pair_0 pair [lindex $pair_rows 0] {{} {}} {{} {}}]
+lappend rows [list pair_1 pair [lindex $pair_rows 1] {d3 ib} {inp inn}]
+lappend rows [list pair_2 pair [lindex $pair_rows 2] {ib d3} {inn inp}]
+lappend rows [list pair_3 pair [lindex $pair_rows 3] {{} {}} {{} {}}]
 
 # Vertical Metal4 trunks (x in um). A supply trunk sits on its region's ring.
 set trunks {
@@ -546,7 +548,8 @@ if {[catch {
         dict lappend segments $net $y
     }
 
-    # Trunks and labels
+    # Trunks
+    set label_at {}
     dict for {net ys} $segments {
         if {![dict exists $trunk_x $net]} {
             if {[llength $ys] > 1} {
@@ -561,20 +564,24 @@ if {[catch {
         set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
         set top [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
         if {$net in $labels} {
-            set top [expr {$top + 0.6}]
-            box [snap [expr {$x - 0.1}]] [snap [expr {$top - 0.4}]] [snap [expr {$x + 0.1}]] [snap $top]
-            label $net c m4
-            if {$net in $ports} {
-                select area label
-                port make
-                select clear
-            }
+            set top [snap [expr {$top + 0.6}]]
+            dict set label_at $net [list $x $top]
         }
         rect m4 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
     }
+
+    # labels in the schematic's port order
     foreach net $labels {
-        if {![dict exists $segments $net] || ![dict exists $trunk_x $net]} {
+        if {![dict exists $label_at $net]} {
             fail "$net has no trunk to carry its label"
+        }
+        lassign [dict get $label_at $net] x top
+        box [snap [expr {$x - 0.1}]] [snap [expr {$top - 0.4}]] [snap [expr {$x + 0.1}]] $top
+        label $net c m4
+        if {$net in $ports} {
+            select area label
+            port make
+            select clear
         }
     }
 
