@@ -99,7 +99,7 @@ set dac_lanes {
 }
 
 # DAC switches: per bit the on switch, the dump switch and the inverter's
-# NMOS, then the sign steering; each inverter PMOS stands above its bit
+# NMOS, then the sign steering. Each inverter PMOS stands above its bit.
 set dac_switches {}
 set dac_inverters {}
 set left 3.0
@@ -248,8 +248,8 @@ proc fail {message} {
     exit 1
 }
 
-# One cell per size, drawn once; its terminals are read back from the
-# generator's labels, which are then removed.
+# One cell per size. Its terminals are read back from the generator's
+# labels, which are then removed.
 proc make_cell {key} {
     global cells sizes
     lassign [dict get $sizes $key] kind width length
@@ -270,7 +270,7 @@ proc make_cell {key} {
     set bbox [box values]
     erase labels
     select clear
-    dict set cells $key [dict create kind $kind width $width bbox $bbox terminals $terminals]
+    dict set cells $key [dict create width $width bbox $bbox terminals $terminals]
 }
 
 proc terminal {device name} {

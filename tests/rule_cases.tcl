@@ -73,8 +73,8 @@ layout m1_width_031 {metal1 {0 0 5 0.31} metal1 {0 0.51 5 0.71}}
 # Metal2: 0.40 um wide (above 0.39 um) next to a line 0.23 um away, side by side
 layout m2_side {metal2 {0 0 0.4 5} metal2 {0.63 0 0.83 5}}
 
-# Metal3: a 10.5 um plate and a line over an 11 um run at 0.55 and 0.65 um;
-# over a 9.5 um run only the 0.24 um row applies
+# Metal3: a 10.5 um plate and a line over an 11 um run at 0.55 and 0.65 um.
+# Over a 9.5 um run only the 0.24 um row applies.
 layout m3_plate_close {metal3 {0 0 10.5 12} metal3 {11.05 0 11.25 11}}
 layout m3_plate_far   {metal3 {0 0 10.5 12} metal3 {11.15 0 11.35 11}}
 layout m3_plate_short {metal3 {0 0 10.5 12} metal3 {10.8 0 11 9.5}}
