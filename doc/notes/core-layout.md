@@ -103,7 +103,7 @@ The v1 trunk runs from the pair down to the sign switch in the DAC, which makes 
 |---|---|---|
 | DRC, the kit's KLayout deck | `signoff run signoff/core.toml --only drc,lvs,pex` | no violation |
 | LVS, Magic and netgen | same run | 67 devices and 18 ports match |
-| half_unit_ratio | `signoff sim signoff/core.toml half_unit --corner typical`, extracted | 0.688 (code +0) and 0.710 (code -0), against 0.45 to 0.55 |
+| half_unit_ratio | `signoff sim signoff/core.toml half_unit --corner CORNER`, extracted | 0.688 (code +0) and 0.710 (code -0) at typical, 0.577 to 0.599 at fast_hot, 0.873 to 0.896 at slow_cold, against 0.45 to 0.55 |
 | delay | `signoff sim signoff/gorse_trip.toml delay --corner typical -j 2`, extracted core | 87.8 ns at code 0, 123.1 ns at -63, 84.0 ns at +63 (schematic without the core's wire loads: 79.9 to 122.9 ns) |
 | trip | `signoff sim signoff/gorse_trip.toml trip --corner typical -j 2`, extracted core | range +33.0 and -45.1 mV, hysteresis 6.6 to 14.0 mV, code-zero midpoint 0.7 mV (schematic: +33.7 and -46.2 mV, 6.4 to 14.2 mV, 0.3 mV) |
 
