@@ -6,7 +6,7 @@ CORNERS := typical slow_cold slow_hot fast_cold fast_hot
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout layout-picture rules test signoff function gmid clean
+.PHONY: all rtl layout layout-picture rules test signoff function gmid optable offset-budget crossings clean
 
 all: rtl layout
 
@@ -49,6 +49,18 @@ function: all
 # gm/ID and VSG of the input and mirror devices at the five corners
 gmid:
 	tclsh benches/gmid/sweep.tcl build/gmid doc/notes/gmid.md
+
+# Balance currents, margins and trim step at three processes and temperatures
+optable:
+	tclsh benches/optable/optable.tcl build/optable doc/notes/operating-points.md
+
+# Each device's share of the untrimmed offset at tt, 27 C and 125 C
+offset-budget: all
+	tclsh benches/offset_budget/budget.tcl build/offset_budget doc/notes/offset-budget.md
+
+# Shortest benches at the crossings of supply, temperature and process, outside CI
+crossings: all
+	tclsh benches/crossings/run.tcl build/crossings doc/notes/crossings.md
 
 clean:
 	$(MAKE) -C rtl clean
