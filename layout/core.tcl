@@ -1,44 +1,36 @@
 # gorse-trip core: input_stage plus trim_dac, drawn in Magic with the kit's MOS generators
 
 # Device sizes: kind, width and length of one drawn unit (um)
-# Wide schematic devices are drawn as parallel units, which LVS merges.
+# Wide and multi-finger schematic devices are drawn as parallel units, which LVS merges.
 set sizes {
-    pair          {pmos 3    1}
-    mirror        {pmos 5    1}
-    limiter       {pmos 6    1}
-    fold_sink     {nmos 4.25 4}
-    fold_gate     {nmos 5    1}
-    fold_source   {pmos 2.5  4}
-    replica       {pmos 1.6  1}
-    replica_sink  {nmos 1.5  4}
-    shift         {nmos 1    1}
-    shift_source  {pmos 0.5  4}
-    sensor        {nmos 0.8  4}
-    sensor_load   {pmos 0.3  8}
-    clamp         {pmos 4    0.5}
-    damp          {pmos 4    4}
-    dac_unit      {nmos 1    4}
-    dac_half      {nmos 1    8}
-    dac_switch    {nmos 0.5  0.5}
-    dac_steer     {nmos 1    0.5}
-    dac_inv_n     {nmos 0.3  0.13}
-    dac_inv_p     {pmos 0.6  0.13}
-    dac_tap       {nmos 2    4}
-    dac_mirror    {pmos 1    2}
+    pair      {pmos 3    1}
+    mirror    {pmos 2    1}
+    limiter   {pmos 6    1}
+    unit_n    {nmos 1    4}
+    unit_cg   {nmos 1    1}
+    unit_p    {pmos 1    4}
+    follower  {nmos 5    0.5}
+    gate_cap  {nmos 4    4}
+    switch    {pmos 0.15 0.5}
+    steer_n   {nmos 0.3  0.5}
+    steer_p   {pmos 0.3  0.5}
+    inv_n     {nmos 0.3  0.13}
+    inv_p     {pmos 0.6  0.13}
 }
 
 # Regions: tie net (the well's net, vss for the substrate), n-well or not,
 # left edge, and the regions that must lie below
 set regions {
-    dac   {vss  0 0    {}}
-    pmos  {vdd  1 0    {dac}}
+    dac   {vdd  1 0     {}}
+    nmos  {vss  0 0     {dac}}
+    pmos  {vdd  1 0     {nmos}}
     pair  {v1   1 6.46  {pmos}}
     lim   {d2   1 30.45 {pmos}}
 }
 
-# Device groups. A device is {size left gate right}, and {at X} puts the
-# next device's left edge at X um. Dummies have every terminal on the net
-# of their well or substrate.
+# Device groups. A device is {size drain gate source}, drawn with its drain
+# on the left, and {skip SIZE} leaves the room of one SIZE device. Dummies
+# have every terminal on the net of their well or substrate.
 
 # pair array: M3 (A) and M4 (B), four units each, inside a dummy ring
 set pair_a {pair d3 inp v1}
@@ -50,146 +42,129 @@ set pair_rows [list \
     [list $pair_d $pair_b $pair_a $pair_a $pair_b $pair_d] \
     [lrepeat 6 $pair_d]]
 
-# M1 (A) and M2 (B) interdigitated between dummies, and the series limiter
-set mirror_a {mirror v1 vr vdd}
-set mirror_b {mirror d2 vr vdd}
-set mirror_d {mirror vdd vdd vdd}
-set mirror_row [list $mirror_d $mirror_a $mirror_b $mirror_b $mirror_a \
-    $mirror_a $mirror_b $mirror_b $mirror_a $mirror_d]
+# M1 (A) and M2 (B), ten units each, with the floor's sense device (F) on
+# their common centroid, and the series limiter
+set mirror_unit {
+    A {mirror v1 vr vdd}
+    B {mirror d2 vr vdd}
+    F {mirror h vr vdd}
+    d {mirror vdd vdd vdd}
+}
+set mirror_row {}
+foreach code {d A B B A A B B A A B F B A A B B A A B B A d} {
+    lappend mirror_row [dict get $mirror_unit $code]
+}
 set limiter_a {limiter ia inn d2}
 set limiter_d {limiter d2 d2 d2}
 set limiter_row [list $limiter_d $limiter_a $limiter_a $limiter_a $limiter_a $limiter_d]
 
-# fold and floor devices
-set fold_nmos {
-    {fold_sink vss vbn d3} {fold_gate d3 vcg vr} {sensor vr x h} {shift x x y} {replica_sink y vbn vss}
-}
-set fold_pmos {
-    {fold_source vr vbp vdd} {replica y y vdd} {shift_source x vbp vdd} {sensor_load h vbp vdd}
-    {clamp vr h vdd} {clamp vr h vdd} {damp vdd h vdd}
-}
+# fold: the floor's reference unit, Mcg and M5, and the DAC feeder, each
+# reference unit with its cascode
+set fold_row [concat \
+    {{unit_n hsink vbn vss}} [lrepeat 2 {unit_cg h vcg hsink}] \
+    [lrepeat 3 {unit_cg vr vcg d3}] [lrepeat 4 {unit_n d3 vbn vss}] \
+    {{unit_n ufeed vbn vss}} [lrepeat 2 {unit_cg ug vcg ufeed}]]
 
-# DAC unit array: bit number, g for the unit diode, d for a dummy, top row
-# first. Every bit and the diode have their centroid on the centre unit.
-set dac_map {
-    {d d d d d d d d d d d}
-    {d 5 5 5 5 5 5 5 5 5 d}
-    {d d 5 5 5 5 5 5 5 d d}
-    {d 4 4 4 4 d 4 4 4 4 d}
-    {d 3 3 2 d 1 d 2 3 3 d}
-    {d d d g g 0 g g d d d}
-    {d 3 3 2 d 1 d 2 3 3 d}
-    {d 4 4 4 4 d 4 4 4 4 d}
-    {d d 5 5 5 5 5 5 5 d d}
-    {d 5 5 5 5 5 5 5 5 5 d}
-    {d d d d d d d d d d d}
+# floor follower, gate capacitors on h and vr, NMOS half of the sign steering
+set floor_row [concat \
+    [lrepeat 4 {follower vdd h vr}] {{gate_cap vss h vss}} [lrepeat 2 {gate_cap vss vr vss}] \
+    {{steer_n ia trim6 sum} {steer_n v1 sign_b sum} {inv_n sign_b trim6 vss}}]
+
+# Ib and the PMOS half of the sign steering
+set source_row [concat [lrepeat 6 {unit_p vr vbp vdd}] \
+    {{steer_p ia sign_b sum} {steer_p v1 trim6 sum} {inv_p sign_b trim6 vdd}}]
+
+# DAC: feeder diode (u) below the unit array, whose bits and half unit
+# (h1 from vdd, h2 in series) have their centroids on the centre unit.
+# Top row first, each with its T lanes.
+set dac_unit {
+    d  {unit_p vdd vdd vdd}
+    u  {unit_p ug ug vdd}
+    h1 {unit_p half_mid ug vdd}
+    h2 {unit_p bit_half ug half_mid}
 }
-set dac_lanes {
-    {{} {} {}}
-    {bit5 {} {}}
-    {bit5 {} {}}
-    {bit4 {} {}}
-    {bit3 bit2 bit1}
-    {bit0 unit_gate {}}
-    {bit3 bit2 bit1}
-    {bit4 {} {}}
-    {bit5 {} {}}
-    {bit5 {} {}}
-    {{} {} {}}
+# The array's rows keep three T lanes and one B lane each, so that they
+# stand at one pitch.
+set dac_map {
+    {d d d d d d d d d d d}          {{} {} {}}
+    {d 5 5 5 5 5 5 5 5 5 d}          {bit5 {} {}}
+    {d d 5 5 5 5 5 5 5 d d}          {bit5 {} {}}
+    {d 4 4 4 4 d 4 4 4 4 d}          {bit4 {} {}}
+    {d 3 3 2 d 1 d 2 3 3 d}          {bit3 bit2 bit1}
+    {d d d d h1 0 h2 d d d d}        {bit0 half_mid bit_half}
+    {d 3 3 2 d 1 d 2 3 3 d}          {bit3 bit2 bit1}
+    {d 4 4 4 4 d 4 4 4 4 d}          {bit4 {} {}}
+    {d d 5 5 5 5 5 5 5 d d}          {bit5 {} {}}
+    {d 5 5 5 5 5 5 5 5 5 d}          {bit5 {} {}}
+    {d d d d d d d d d d d}          {{} {} {}}
+    {d u u u u u u u u u d}          {ug}
+    {u u u u u u u u u u u}          {ug}
+    {u u u u u u u u u u u}          {ug}
+    {u u u u u u u u u u u}          {ug}
+    {d u u u u u u u u u d}          {ug}
 }
 
 # DAC switches: per bit the on switch, the dump switch and the inverter's
-# NMOS, then the sign steering. Each inverter PMOS stands above its bit.
-set dac_switches {}
-set dac_inverters {}
-set left 3.0
+# PMOS, with the inverter's NMOS straight below in the logic row
+set switch_row {}
+set logic_row {}
 foreach bit {0 1 2 3 4 5 half} {
     if {$bit eq "half"} {
-        set code half
-        set node bit_half
+        lassign {half bit_half} code node
     } else {
-        set code trim$bit
-        set node bit$bit
+        lassign [list trim$bit bit$bit] code node
     }
-    lappend dac_switches [list dac_switch sum $code $node] [list dac_switch $node ${code}_b vdd] \
-        [list dac_inv_n ${code}_b $code vss]
-    lappend dac_inverters [list at $left] [list dac_inv_p ${code}_b $code vdd]
-    set left [expr {$left + 4.97}]
+    lappend switch_row [list switch sum ${code}_b $node] [list switch vss $code $node] \
+        [list inv_p ${code}_b $code vdd]
+    lappend logic_row {skip switch} {skip switch} [list inv_n ${code}_b $code vss]
 }
-lappend dac_switches {dac_steer v1 trim6 sum} {dac_steer sum sign_b ia} {dac_inv_n sign_b trim6 vss}
-lappend dac_inverters {at 37.54} {dac_inv_p sign_b trim6 vdd}
-
-# DAC reference: the half unit, the series taps and the PMOS divider
-set dac_reference_nmos {
-    {dac_half bit_half unit_gate vss}
-    {dac_tap vss vbn tap3} {dac_tap tap3 vbn tap2} {dac_tap tap2 vbn tap1} {dac_tap tap1 vbn pref}
-}
-set dac_divider [concat [lrepeat 6 {dac_mirror pref pref vdd}] {{dac_mirror unit_gate pref vdd}}]
+set bit_nets {bit0 bit1 bit2 bit3 bit4 bit5 bit_half}
+set code_nets {trim0 trim1 trim2 trim3 trim4 trim5 half}
+set code_b_nets {trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b half_b}
 
 # Rows, bottom to top within each region: name, region, devices, T lanes
-# (above the row, sources and drains) and B lanes (below it, gates). A lane
-# may hold several nets side by side. A terminal on its region's tie net
-# goes to the tie strips in Metal1 and needs no lane.
+# (above the row, sources and drains) and B lanes (below it, gates). Each
+# lane holds one net or several side by side. A terminal on its region's
+# tie net goes to the tie strips in Metal1 and needs no lane.
 set rows {}
 set index 0
-foreach line [lreverse $dac_map] lanes [lreverse $dac_lanes] {
+foreach {lanes line} [lreverse $dac_map] {
     set devices {}
-    set gates {{}}
     foreach code $line {
-        switch -- $code {
-            d { lappend devices {dac_unit vss vss vss} }
-            g { lappend devices {dac_unit unit_gate unit_gate vss}; set gates {unit_gate} }
-            default { lappend devices [list dac_unit bit$code unit_gate vss]; set gates {unit_gate} }
+        if {[string is digit $code]} {
+            lappend devices [list unit_p bit$code ug vdd]
+        } else {
+            lappend devices [dict get $dac_unit $code]
         }
     }
-    lappend rows [list dac_$index dac $devices $lanes $gates]
+    lappend rows [list dac_$index dac $devices $lanes {ug}]
     incr index
 }
-lappend rows [list switch dac $dac_switches \
-    {sum vdd {bit0 bit1 bit2 bit3 bit4 bit5 bit_half ia} {trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b half_b sign_b} v1} \
-    {{trim0 trim1 trim2 trim3 trim4 trim5 half trim6} {trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b half_b sign_b}}]
-lappend rows [list reference dac [concat $fold_nmos $dac_reference_nmos] \
-    {{d3 h y tap3 tap1} {vr x bit_half tap2 pref}} {vbn {vcg x unit_gate}}]
-lappend rows [list inverters pmos $dac_inverters \
-    {{trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b half_b sign_b}} \
-    {{trim0 trim1 trim2 trim3 trim4 trim5 half trim6}}]
-lappend rows [list fold pmos [concat $fold_pmos $dac_divider] {vr {x h pref} {y unit_gate}} {{vbp pref} h y}]
-lappend rows [list mirror pmos $mirror_row {v1 d2} {vr}]
+lappend rows [list switch dac $switch_row [list $bit_nets $code_b_nets sum vss] [list $code_nets $code_b_nets]]
+lappend rows [list logic nmos $logic_row [list $code_b_nets] [list $code_nets]]
+lappend rows [list fold nmos $fold_row {{hsink ufeed} d3 {h vr ug}} {vbn vcg}]
+lappend rows [list floor nmos $floor_row {{vdd sign_b} vr ia v1 sum} {h vr trim6 sign_b}]
+lappend rows [list source pmos $source_row {{vr sign_b} ia v1 sum} {{vbp sign_b} trim6}]
+lappend rows [list mirror pmos $mirror_row {v1 d2 h} {vr}]
 lappend rows [list limiter lim $limiter_row {ia} {inn}]
 lappend rows [list pair_0 pair [lindex $pair_rows 0] {{} {}} {{} {}}]
 lappend rows [list pair_1 pair [lindex $pair_rows 1] {d3 ib} {inp inn}]
 lappend rows [list pair_2 pair [lindex $pair_rows 2] {ib d3} {inn inp}]
 lappend rows [list pair_3 pair [lindex $pair_rows 3] {{} {}} {{} {}}]
 
-# Vertical Metal4 trunks (x in um). A supply trunk sits on its region's ring.
-set trunks {
-    vdd      -1.2
-    inp       4.31
-    d3        4.91
-    bit0      1.5     trim0     3.0     trim0_b   3.7
-    vcg       2.25
-    bit1      6.47    trim1     7.97    trim1_b   8.67
-    vr        7.22
-    x         9.37
-    bit2     11.44    trim2    12.94    trim2_b  13.64
-    h        12.19
-    v1       14.34
-    y        15.41
-    bit3     16.41    trim3    17.91    trim3_b  18.61
-    vbp      17.16
-    bit4     21.38    trim4    22.88    trim4_b  23.58
-    vbn      22.13
-    ib       24.81
-    inn      25.41
-    bit5     26.35    trim5    27.85    trim5_b  28.55
-    d2       29.25
-    bit_half 31.32    half     32.82    half_b   33.52
-    trim6    36.25
-    sign_b   38.0
-    ia       39.3
-    unit_gate 45.0
-    pref     50.0
-    vss      58.68
+# Fixed vertical Metal4 trunks: region, edge of its ring (left, centre or
+# right) and offset (um). The pair's trunks stand symmetric about its
+# centre, and a supply trunk sits on its region's ring. Every other net
+# that leaves its lane gets a trunk placed by the script.
+set fixed_trunks {
+    vdd  {dac  left   0}
+    vss  {nmos right  0}
+    v1   {pair centre 0}
+    d2   {lim  left   0}
+    inp  {pair centre -10.55}
+    d3   {pair centre -9.95}
+    ib   {pair centre 9.95}
+    inn  {pair centre 10.55}
 }
 
 # Top-level labels: every port of core, and vr, which the benches probe
@@ -205,6 +180,8 @@ set ring_width 0.36
 set ring_margin 1.2
 set well_margin 0.6
 set region_gap 3.0
+set trunk_space 0.5
+set lane_space 0.3
 
 # Drawing helpers
 
@@ -256,6 +233,12 @@ proc make_cell {key} {
     set type sg13_lv_$kind
     set parameters [dict merge [sg13g2::${type}_defaults] \
         [list w $width l $length nf 1 topc 0 botc 1 viagate 0 guard 0 doports 1]]
+
+    # Under 0.3 um of width the contacts' Metal1 reaches down beside the
+    # gate contact, which must then be narrower than the full gate length.
+    if {$width < 0.3} {
+        dict set parameters polycov 50
+    }
     set parameters [sg13g2::${type}_check $parameters]
     load core_$key
     box 0 0 0 0
@@ -327,6 +310,54 @@ proc zone {start lower_count upper_count} {
     return [list $tie $lower_lanes $upper_lanes $via $base]
 }
 
+# Metal3 extent of a lane segment through the given x positions, at least 0.8 um long
+proc extent {xs} {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    if {$x2 - $x1 < 0.8} {
+        set middle [expr {($x1 + $x2) / 2}]
+        return [list [expr {$middle - 0.4}] [expr {$middle + 0.4}]]
+    }
+    return [list $x1 $x2]
+}
+
+# A lane segment's extent, out to its net's trunk once that is placed
+proc segment_extent {lane net} {
+    global lane_xs trunk_x
+    set xs [dict get $lane_xs $lane $net]
+    if {[dict exists $trunk_x $net]} {
+        lappend xs [dict get $trunk_x $net]
+    }
+    return [extent $xs]
+}
+
+# Whether a trunk for net at x keeps its spacing to the trunks already
+# placed and leaves each of its lane segments clear of the others in that lane
+proc trunk_fits {net x} {
+    global trunk_x trunk_span net_lanes lane_xs trunk_space lane_space
+    lassign [dict get $trunk_span $net] bottom top
+    dict for {other other_x} $trunk_x {
+        lassign [dict get $trunk_span $other] other_bottom other_top
+        if {$bottom < $other_top + $lane_space && $other_bottom < $top + $lane_space
+                && abs($x - $other_x) < $trunk_space} {
+            return 0
+        }
+    }
+    foreach lane [dict get $net_lanes $net] {
+        lassign [extent [concat [dict get $lane_xs $lane $net] $x]] x1 x2
+        dict for {other -} [dict get $lane_xs $lane] {
+            if {$other eq $net} {
+                continue
+            }
+            lassign [segment_extent $lane $other] a b
+            if {$x1 < $b + $lane_space && $a < $x2 + $lane_space} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
 if {[catch {
 
     drc off
@@ -379,18 +410,19 @@ if {[catch {
             set cursor $x0
             set row_top $row_base
             foreach device $devices {
-                if {[lindex $device 0] eq "at"} {
-                    set cursor [lindex $device 1]
+                lassign $device size drain gate source
+                if {$size eq "skip"} {
+                    lassign [dict get $cells $drain bbox] llx - urx
+                    set cursor [expr {$cursor + $urx - $llx + $device_gap}]
                     continue
                 }
-                lassign $device size left gate right
                 lassign [dict get $cells $size bbox] llx lly urx ury
                 set origin_x [snap [expr {$cursor - $llx}]]
                 set origin_y [snap [expr {$row_base - $lly}]]
                 box $origin_x $origin_y $origin_x $origin_y
                 getcell core_$size child 0 0
                 lappend devices_placed [dict create size $size row $name x $origin_x y $origin_y \
-                    nets [dict create D $left G $gate S $right]]
+                    nets [dict create D $drain G $gate S $source]]
                 set cursor [expr {$cursor + $urx - $llx + $device_gap}]
                 set row_top [expr {max($row_top, $row_base + $ury - $lly)}]
             }
@@ -432,20 +464,11 @@ if {[catch {
             top_tie [lindex $ties end] tie_net $tie_net]
     }
 
-    # Trunk positions
-    set trunk_x {}
-    foreach {net x} $trunks {
-        dict set trunk_x $net $x
-    }
-    set sorted [lsort -real [dict values $trunk_x]]
-    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
-        if {$b - $a < 0.5} {
-            fail "trunks at $a and $b um are closer than 0.5 um"
-        }
-    }
-
-    # Stubs and lanes, row by row
-    set segments {}
+    # Stubs up to the T lanes and down to the B lanes, row by row; each
+    # terminal's x is kept under its lane, a key of row, side and lane index
+    set lane_xs {}
+    set lane_y {}
+    set net_lanes {}
     foreach row $rows {
         set name [lindex $row 0]
         set info [dict get $row_info $name]
@@ -459,9 +482,8 @@ if {[catch {
 
         foreach side {T B} {
             set lanes [dict get $info [expr {$side eq "T" ? "t_lanes" : "b_lanes"}]]
-            set lane_y [dict get $info [expr {$side eq "T" ? "t_y" : "b_y"}]]
+            set ys [dict get $info [expr {$side eq "T" ? "t_y" : "b_y"}]]
             set terminals [expr {$side eq "T" ? {D S} : {G}}]
-            set xs {}
             foreach device $row_devices {
                 set width [dict get $cells [dict get $device size] width]
                 foreach terminal $terminals {
@@ -478,16 +500,16 @@ if {[catch {
                         }
                         continue
                     }
-                    set lane -1
+                    set index -1
                     for {set i 0} {$i < [llength $lanes]} {incr i} {
                         if {$net in [lindex $lanes $i]} {
-                            set lane $i
+                            set index $i
                         }
                     }
-                    if {$lane < 0} {
+                    if {$index < 0} {
                         fail "row $name has no $side lane for $net"
                     }
-                    set target [lindex $lane_y $lane]
+                    set target [lindex $ys $index]
                     if {$side eq "T"} {
                         rect m1 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.35}]
                         rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $target
@@ -498,84 +520,158 @@ if {[catch {
                         rect m2 [expr {$x - 0.1}] $target [expr {$x + 0.1}] $via_y
                     }
                     via 2 $x $target
-                    dict lappend xs $lane,$net $x
-                }
-            }
-
-            # one Metal3 segment per net, out to its trunk
-            set taken {}
-            dict for {key net_xs} $xs {
-                lassign [split $key ,] lane net
-                set target [lindex $lane_y $lane]
-                if {[dict exists $trunk_x $net]} {
-                    lappend net_xs [dict get $trunk_x $net]
-                }
-                set x1 [expr {[tcl::mathfunc::min {*}$net_xs] - 0.15}]
-                set x2 [expr {[tcl::mathfunc::max {*}$net_xs] + 0.15}]
-                if {$x2 - $x1 < 0.8} {
-                    set middle [expr {($x1 + $x2) / 2}]
-                    set x1 [expr {$middle - 0.4}]
-                    set x2 [expr {$middle + 0.4}]
-                }
-                foreach other [dict get [dict merge [dict create $lane {}] $taken] $lane] {
-                    lassign $other other_net a b
-                    if {$x1 < $b + 0.3 && $a < $x2 + 0.3} {
-                        fail "row $name, $side lane $lane: $net ($x1 to $x2) runs into $other_net ($a to $b)"
+                    set lane $name/$side/$index
+                    dict set lane_y $lane $target
+                    if {![dict exists $lane_xs $lane $net]} {
+                        dict lappend net_lanes $net $lane
+                        dict set lane_xs $lane $net {}
                     }
+                    dict set lane_xs $lane $net [concat [dict get $lane_xs $lane $net] $x]
                 }
-                dict lappend taken $lane [list $net $x1 $x2]
-                rect m3 $x1 [expr {$target - 0.1}] $x2 [expr {$target + 0.1}]
-                dict lappend segments $net $target
             }
         }
     }
 
-    # Supply stacks: tie Metal1 to the trunk, on the region's top tie strip
+    # Trunks: every net in more than one lane, every labelled net and every
+    # fixed one gets a trunk. It runs over its lanes, the stacks onto its
+    # rings and its label.
+    set trunk_x {}
+    set trunk_ys {}
+    set trunk_span {}
+    dict for {net lanes} $net_lanes {
+        if {[llength $lanes] > 1 || $net in $labels || [dict exists $fixed_trunks $net]} {
+            set ys {}
+            foreach lane $lanes {
+                lappend ys [dict get $lane_y $lane]
+            }
+            dict set trunk_ys $net $ys
+        }
+    }
+    foreach net $labels {
+        if {![dict exists $trunk_ys $net]} {
+            dict set trunk_ys $net {}
+        }
+    }
+    set fixed_x {}
+    set stacks {}
+    dict for {net spec} $fixed_trunks {
+        lassign $spec region edge offset
+        set left [dict get $region_info $region left]
+        set right [dict get $region_info $region right]
+        set share [dict get {left 0 centre 0.5 right 1} $edge]
+        dict set fixed_x $net [snap [expr {$left + $share * ($right - $left) + $offset}]]
+    }
     dict for {region info} $region_info {
         set net [dict get $info tie_net]
-        if {![dict exists $trunk_x $net]} {
-            continue
+        if {![dict exists $fixed_x $net]} {
+            fail "$net, the tie net of $region, has no fixed trunk"
         }
-        set x [dict get $trunk_x $net]
-        set y [dict get $info top_tie]
-        if {$x < [dict get $info left] - 0.01 || $x > [dict get $info right] + 0.01} {
-            continue
+        set x [dict get $fixed_x $net]
+        if {$x >= [dict get $info left] - 0.01 && $x <= [dict get $info right] + 0.01} {
+            dict lappend trunk_ys $net [dict get $info top_tie]
+            dict lappend stacks $net [dict get $info top_tie]
         }
-        via 1 $x $y horz
-        rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        via 2 $x $y
-        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        dict lappend segments $net $y
     }
-
-    # Trunks
-    set label_at {}
-    dict for {net ys} $segments {
-        if {![dict exists $trunk_x $net]} {
-            if {[llength $ys] > 1} {
-                fail "$net has [llength $ys] lane segments and no trunk"
-            }
-            continue
-        }
-        set x [dict get $trunk_x $net]
-        foreach y $ys {
-            via 3 $x $y
+    dict for {net ys} $trunk_ys {
+        if {[llength $ys] == 0} {
+            fail "$net has no lane to carry its trunk"
         }
         set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
         set top [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
         if {$net in $labels} {
-            set top [snap [expr {$top + 0.6}]]
-            dict set label_at $net [list $x $top]
+            set top [expr {$top + 0.6}]
         }
+        dict set trunk_span $net [list $bottom $top]
+    }
+
+    # fixed trunks first, then the tallest first, each as near as it fits
+    # to the middle of its narrowest lane segment of two or more terminals
+    dict for {net x} $fixed_x {
+        if {![trunk_fits $net $x]} {
+            fail "the fixed trunk of $net at $x um runs into another net"
+        }
+        dict set trunk_x $net $x
+    }
+    set free {}
+    dict for {net span} $trunk_span {
+        if {![dict exists $trunk_x $net]} {
+            lappend free [list $net [expr {[lindex $span 1] - [lindex $span 0]}]]
+        }
+    }
+    foreach item [lsort -real -decreasing -index 1 $free] {
+        set net [lindex $item 0]
+        set preferred {}
+        set narrowest {}
+        set all {}
+        foreach lane [dict get $net_lanes $net] {
+            set xs [dict get $lane_xs $lane $net]
+            set all [concat $all $xs]
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [tcl::mathfunc::max {*}$xs]
+            if {[llength $xs] > 1 && ($narrowest eq "" || $high - $low < $narrowest)} {
+                set narrowest [expr {$high - $low}]
+                set preferred [expr {($low + $high) / 2}]
+            }
+        }
+        if {$preferred eq ""} {
+            set preferred [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$all]] / [llength $all]}]
+        }
+        set placed 0
+        for {set step 0} {$step < 2000 && !$placed} {incr step} {
+            foreach x [list [expr {$preferred + 0.05 * $step}] [expr {$preferred - 0.05 * $step}]] {
+                set x [snap $x]
+                if {[trunk_fits $net $x]} {
+                    dict set trunk_x $net $x
+                    set placed 1
+                    break
+                }
+            }
+        }
+        if {!$placed} {
+            fail "no room for the trunk of $net"
+        }
+    }
+
+    # Lane segments in Metal3, each out to its net's trunk
+    dict for {lane nets} $lane_xs {
+        set y [dict get $lane_y $lane]
+        set drawn {}
+        dict for {net -} $nets {
+            lassign [segment_extent $lane $net] x1 x2
+            foreach {other a b} $drawn {
+                if {$x1 < $b + $lane_space && $a < $x2 + $lane_space} {
+                    fail "lane $lane: $net ($x1 to $x2) runs into $other ($a to $b)"
+                }
+            }
+            lappend drawn $net $x1 $x2
+            rect m3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+        }
+    }
+
+    # Supply stacks: tie Metal1 to the trunk, on the region's top tie strip
+    dict for {net ys} $stacks {
+        set x [dict get $trunk_x $net]
+        foreach y $ys {
+            via 1 $x $y horz
+            rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            via 2 $x $y
+            rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+
+    # Metal4 trunks with a Via3 at each lane and stack
+    dict for {net x} $trunk_x {
+        foreach y [dict get $trunk_ys $net] {
+            via 3 $x $y
+        }
+        lassign [dict get $trunk_span $net] bottom top
         rect m4 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
     }
 
-    # labels in the schematic's port order
+    # labels at the top of their trunks, in the schematic's port order
     foreach net $labels {
-        if {![dict exists $label_at $net]} {
-            fail "$net has no trunk to carry its label"
-        }
-        lassign [dict get $label_at $net] x top
+        set x [dict get $trunk_x $net]
+        set top [snap [lindex [dict get $trunk_span $net] 1]]
         box [snap [expr {$x - 0.1}]] [snap [expr {$top - 0.4}]] [snap [expr {$x + 0.1}]] $top
         label $net c m4
         if {$net in $ports} {
@@ -585,6 +681,11 @@ if {[catch {
         }
     }
 
+    set trunk_list {}
+    foreach net [lsort [dict keys $trunk_x]] {
+        lappend trunk_list "$net [dict get $trunk_x $net]"
+    }
+    puts "core: trunks at [join $trunk_list {, }] um"
     select top cell
     puts "core: [llength $devices_placed] devices, [box width] x [box height] um"
     gds write [file join $out_dir core.gds]
