@@ -145,7 +145,7 @@ lappend rows [list logic nmos $logic_row [list $code_b_nets] [list $code_nets]]
 lappend rows [list fold nmos $fold_row {{hsink ufeed} d3 {h vr ug}} {vbn vcg}]
 lappend rows [list floor nmos $floor_row {{vdd sign_b} vr ia v1 sum} {h vr trim6 sign_b}]
 lappend rows [list source pmos $source_row {{vr sign_b} ia v1 sum} {{vbp sign_b} trim6}]
-lappend rows [list mirror pmos $mirror_row {v1 d2 h} {vr}]
+lappend rows [list mirror pmos $mirror_row {v1 {} d2 h} {vr}]
 lappend rows [list limiter lim $limiter_row {ia} {inn}]
 lappend rows [list pair_0 pair [lindex $pair_rows 0] {{} {}} {{} {}}]
 lappend rows [list pair_1 pair [lindex $pair_rows 1] {d3 ib} {inp inn}]
@@ -461,7 +461,7 @@ if {[catch {
         puts [format "core: region %s, ring %.2f to %.2f um by %.2f to %.2f um" $region \
             $left $right [lindex $ties 0] [lindex $ties end]]
         dict set region_info $region [dict create top $top left $left right $right \
-            top_tie [lindex $ties end] tie_net $tie_net]
+            bottom_tie [lindex $ties 0] tie_net $tie_net]
     }
 
     # Stubs up to the T lanes and down to the B lanes, row by row; each
@@ -568,8 +568,8 @@ if {[catch {
         }
         set x [dict get $fixed_x $net]
         if {$x >= [dict get $info left] - 0.01 && $x <= [dict get $info right] + 0.01} {
-            dict lappend trunk_ys $net [dict get $info top_tie]
-            dict lappend stacks $net [dict get $info top_tie]
+            dict lappend trunk_ys $net [dict get $info bottom_tie]
+            dict lappend stacks $net [dict get $info bottom_tie]
         }
     }
     dict for {net ys} $trunk_ys {
@@ -648,7 +648,7 @@ if {[catch {
         }
     }
 
-    # Supply stacks: tie Metal1 to the trunk, on the region's top tie strip
+    # Supply stacks: tie Metal1 to the trunk, on the region's bottom tie strip
     dict for {net ys} $stacks {
         set x [dict get $trunk_x $net]
         foreach y $ys {
