@@ -50,9 +50,7 @@ xload load out vdd 0 sg13g2_buf_1
 vprobe vrg vrd dc 0 ac 0
 iprobe 0 vrd dc 0 ac 0
 
-* wire loads of core and gorse_trip, vr's on the fold side
-xwire_vr vrd 0 cparasitic c=5f
-xwire_v1 v1 0 cparasitic c=8f
+* wire loads of gorse_trip outside the core, and the n-well estimate on v1
 xwell v1 0 cparasitic c=40f
 xwire_ia ia 0 cparasitic c=10f
 xwire_ib ib 0 cparasitic c=10f
@@ -62,14 +60,23 @@ xwire_vcg vcg 0 cparasitic c=10f
 xwire_outg outg 0 cparasitic c=5f
 xwire_out out 0 cparasitic c=10f
 
-* wire loads inside input_stage and trim_dac, whose subcircuits carry none;
-* these are the estimates the core had before its layout was extracted
-xwire_h xinput.h 0 cparasitic c=2f
-xwire_d3 xinput.d3 0 cparasitic c=3f
-xwire_hsink xinput.hsink 0 cparasitic c=1f
-xwire_sum xdac.sum 0 cparasitic c=5f
-xwire_ug xdac.ug 0 cparasitic c=10f
-xwire_ufeed xdac.ufeed 0 cparasitic c=1f
+* The core's own wiring, whose subcircuits carry none: each net's total
+* coupling in the extracted core (signoff run signoff/core.toml --only pex on
+* the layout of commit b2ec6e1), lumped to ground. vr's goes on the fold side.
+xcore_v1 v1 0 cparasitic c=33.3f
+xcore_vr vrd 0 cparasitic c=41.6f
+xcore_ia ia 0 cparasitic c=12.2f
+xcore_ib ib 0 cparasitic c=7.2f
+xcore_vbn vbn 0 cparasitic c=15f
+xcore_vbp vbp 0 cparasitic c=11.5f
+xcore_vcg vcg 0 cparasitic c=10.3f
+xcore_d2 xinput.d2 0 cparasitic c=24f
+xcore_d3 xinput.d3 0 cparasitic c=17.2f
+xcore_h xinput.h 0 cparasitic c=15.2f
+xcore_hsink xinput.hsink 0 cparasitic c=2.4f
+xcore_sum xdac.sum 0 cparasitic c=22.5f
+xcore_ug xdac.ug 0 cparasitic c=239.7f
+xcore_ufeed xdac.ufeed 0 cparasitic c=2f
 
 .control
 set num_threads=1
