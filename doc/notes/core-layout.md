@@ -16,7 +16,7 @@ The cell is 70.06 x 190.60 um (13353 um2). It has five regions, each inside its 
 | pair | n-well on v1 | pair array (4 rows) | 5.26 to 24.46 | 157.42 to 189.74 |
 | lim | n-well on d2 | Mlim (1 row) | 29.25 to 48.45 | 157.42 to 166.90 |
 
-The fold row holds the floor's reference unit (xmfk) with its cascode (xmfkc), Mcg, M5 and the DAC feeder's reference unit (xmuf) with its cascode (xmuc). The floor row holds the follower xmfi, the gate capacitors on h (xmfc) and vr (xmcv), and the NMOS half of the sign steering with the sign inverter's NMOS. The PMOS half of the steering and the sign inverter's PMOS sit at the end of the Ib row, straight above them, so that sum, v1, ia, trim6 and sign_b stay short. v1 and ia are the nodes the loop and the delay care about, and they run from the pair and the limiter down to the steering only, not into the DAC region.
+The fold row holds the floor's reference unit (xmfk) with its cascode (xmfkc), Mcg, M5 and the DAC feeder's reference unit (xmuf) with its cascode (xmuc). The floor row holds the follower xmfi, the gate capacitors on h (xmfc) and vr (xmcv), and the NMOS half of the sign steering with the sign inverter's NMOS. The PMOS half of the steering and the sign inverter's PMOS sit at the end of the Ib row in the region above, so that sum, v1, ia, trim6 and sign_b stay short. v1 and ia are the nodes the loop and the delay care about, and they run from the pair and the limiter down to the steering only, not into the DAC region.
 
 ## Units
 
