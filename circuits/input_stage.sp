@@ -28,9 +28,4 @@ xmfk hsink vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xmfkc h vcg hsink vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ cascode, holds the unit's drain near vbn while h is near 1 V
 xmfi vdd h vrd vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ follower into vr, wide so h stays below vdd at slow_cold despite body effect
 xmfc vss h vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate capacitor, dominant pole of the floor loop
-
-* wire loads
-xwire_h h vss cparasitic c=2f
-xwire_d3 d3 vss cparasitic c=3f
-xwire_hsink hsink vss cparasitic c=1f
 .ends input_stage

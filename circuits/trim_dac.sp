@@ -67,9 +67,4 @@ xmsteer_v1_n v1 sign_b sum vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps
 xmsteer_v1_p v1 trim6 sum vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sign 0 lowers it
 xminv_n sign_b trim6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum size
 xminv_p sign_b trim6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static, minimum size
-
-* wire loads
-xwire_sum sum vss cparasitic c=5f
-xwire_ug ug vss cparasitic c=10f
-xwire_ufeed ufeed vss cparasitic c=1f
 .ends trim_dac

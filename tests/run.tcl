@@ -1,4 +1,4 @@
-# Project tests: measurement code and the trim search testbench
+# Project tests: measurement code, rule measurements and the trim search testbench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -26,6 +26,7 @@ proc run_suite {name command} {
 }
 
 run_suite measure {tclsh tests/measure_test.tcl}
+run_suite rules {tclsh tests/rules_test.tcl}
 run_suite floor {tclsh tests/floor_test.tcl}
 run_suite optable {tclsh tests/optable_test.tcl}
 run_suite budget {tclsh tests/budget_test.tcl}
