@@ -85,7 +85,7 @@ With the PMOS trim DAC, whose full scale tracks I4, the new fold and vr floor, a
 | wrong decisions | function, startup | 0 | 0 | 0 | 0 | 0 |
 | power, worst (uW) | power | 39.1 | | | | |
 
-At slow_cold the sweeps of codes -63 and +63, and at slow_cold and fast_cold the delay bench's sweeps, stop with a failed operating point (gain_stage-latch-dc-sweep note).
+At slow_cold the sweeps of codes -63 and +63, and at slow_cold and fast_cold the delay bench's sweeps, stop with a failed operating point (gain_stage-latch-dc-sweep note). With the extracted core in place of the core's schematic, the trip bench gives 10.2 / 8.6 / 11.5 mV at typical, 13.2 / 11.4 / 14.7 at slow_hot, 8.2 / 6.6 / 9.3 at fast_cold and 12.5 / 11.2 / 14.0 at fast_hot, and the delay bench 35.7 / 46.4 / 33.4 ns at typical, 45.0 / 58.7 / 41.5 ns at slow_hot and 35.9 / 45.3 / 33.9 ns at fast_hot (codes 0 / -63 / +63); the runs at slow_cold did not finish within the time given them, and the delay bench was not run at fast_cold.
 
 | Trim bench, PMOS trim DAC, 27 C, 1.2 V | typical | slow_cold | fast_hot |
 |---|---|---|---|
