@@ -1,14 +1,17 @@
-* trip: hysteresis at code zero and both full-scale codes, trim range, from dc sweeps
+* trip: hysteresis at code zero and both full-scale codes, trim range, from slow ramps
 .include circuits/gorse_trip.sp
 .include benches/lib/harness.sp
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 bhalf=0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 bhalf=0 bhyst=0
+.param low=0.285 high=0.315 tramp=60u
 
 vsupply vsup 0 {vdd}
 vinn inn_drive 0 0.3
-vinp inp_drive 0 0.3
 
-* code bits as logic levels, hysteresis on
+* a triangle from low to high and back, after 5 us at low
+vinp inp_drive 0 pwl(0 {low} 5u {low} {5u+tramp} {high} {5u+2*tramp} {low})
+
+* code bits and hysteresis enable as logic levels
 vcode0 code0 0 {b0*vdd}
 vcode1 code1 0 {b1*vdd}
 vcode2 code2 0 {b2*vdd}
@@ -17,78 +20,82 @@ vcode4 code4 0 {b4*vdd}
 vcode5 code5 0 {b5*vdd}
 vcode6 code6 0 {b6*vdd}
 vcodeh code_half 0 {bhalf*vdd}
-vhyst code_hyst 0 {vdd}
+* With bhyst set, hysteresis turns on 2 us into a transient. The operating
+* point is then found with hysteresis off, which has one state at every input.
+vhyst code_hyst 0 pwl(0 0 2u 0 2.01u {bhyst*vdd})
 
 .control
 set num_threads=1
-save v(out) v(vsup)
+save v(out) v(vsup) v(inp) v(inn)
 
-* Each sweep starts far from the trip, so the latch state at its first point
-* is never in doubt, and each point continues from the last one. A latch that
-* has lost its feedback switches at the same point both ways, and that run
-* must fail rather than print zero hysteresis, so any pair of trips closer
-* than two sweep steps stops the bench.
-set step = 0.0002
+* With hysteresis off the comparator has one state at every input, so a .dc
+* sweep finds its trip without crossing a fold. The hysteresis-on trips then
+* come from a 30 mV triangle at 0.5 mV/us centred on that trip, which starts
+* well below the falling trip, so the latch state at the start is never in
+* doubt. A latch that has lost its feedback switches at the same point both
+* ways, and that run must fail rather than print zero hysteresis.
+set width = 0.015
+set least_mv = 0.2
 
-* code zero, half unit off
-dc vinp 0.1 0.5 $step
-let half = 0.5 * v(vsup)[0]
-set threshold = "$&half"
-meas dc rise_zero when v(out)=$threshold rise=1
-set rise_zero = "$&rise_zero"
-dc vinp 0.5 0.1 -$step
-meas dc fall_zero when v(out)=$threshold fall=1
-set fall_zero = "$&fall_zero"
+* code zero with the half unit off, then -63 and +63 with the half unit
+foreach code 0 -63 63
+  if $code = -63
+    alterparam b0=1
+    alterparam b1=1
+    alterparam b2=1
+    alterparam b3=1
+    alterparam b4=1
+    alterparam b5=1
+    alterparam bhalf=1
+  end
+  if $code = 63
+    alterparam b6=1
+  end
 
-* code -63 with the half unit, the lowest trip a search can leave
-alterparam b0=1
-alterparam b1=1
-alterparam b2=1
-alterparam b3=1
-alterparam b4=1
-alterparam b5=1
-alterparam bhalf=1
-reset
-dc vinp 0.1 0.5 $step
-meas dc rise_down when v(out)=$threshold rise=1
-set rise_down = "$&rise_down"
-dc vinp 0.5 0.1 -$step
-meas dc fall_down when v(out)=$threshold fall=1
-set fall_down = "$&fall_down"
+  * hysteresis-off trip
+  alterparam bhyst=0
+  reset
+  dc vinp 0.05 0.55 0.5m
+  let threshold = 0.5 * v(vsup)[0]
+  set threshold = "$&threshold"
+  let centre = 0
+  meas dc centre when v(out)=$threshold rise=1
+  if centre < 0.0501
+    echo trip: error: no hysteresis-off trip between 0.05 and 0.55 V at code $code
+    quit 1
+  end
+  let low = centre - $width
+  let high = centre + $width
+  alterparam low = $&low
+  alterparam high = $&high
 
-* code +63 with the half unit
-alterparam b6=1
-reset
-dc vinp 0.1 0.5 $step
-meas dc rise_up when v(out)=$threshold rise=1
-set rise_up = "$&rise_up"
-dc vinp 0.5 0.1 -$step
-meas dc fall_up when v(out)=$threshold fall=1
-set fall_up = "$&fall_up"
-
-let hysteresis_zero = 1000 * ($rise_zero - $fall_zero)
-let hysteresis_down = 1000 * ($rise_down - $fall_down)
-let hysteresis_up = 1000 * ($rise_up - $fall_up)
-let least = 2000 * $step
-if (hysteresis_zero < least) | (hysteresis_down < least) | (hysteresis_up < least)
-  echo trip: error: rising and falling trips coincide so the latch has no hysteresis
-  echo trip: hysteresis at codes 0 -63 +63 in mV: $&hysteresis_zero $&hysteresis_down $&hysteresis_up
-  quit 1
+  * hysteresis-on trips from the triangle
+  alterparam bhyst=1
+  reset
+  tran 20n 125u
+  let rise = 0
+  let fall = 0
+  meas tran rise find v(inp) when v(out)=$threshold rise=1 from=5u
+  meas tran fall find v(inp) when v(out)=$threshold fall=1 from=65u
+  meas tran reference find v(inn) at=65u
+  if (rise = 0) | (fall = 0)
+    echo trip: error: out does not both rise and fall on the triangle at code $code
+    quit 1
+  end
+  let hysteresis = 1000 * (rise - fall)
+  let midpoint = 500 * (rise + fall) - 1000 * reference
+  if hysteresis < $least_mv
+    echo trip: error: rising and falling trips coincide at code $code so the latch has no hysteresis
+    quit 1
+  end
+  echo hysteresis_mv = $&hysteresis
+  set midpoint_$code = "$&midpoint"
+  echo code $code hysteresis $&hysteresis mV midpoint $&midpoint mV
 end
 
-let midpoint_zero = 500 * ($rise_zero + $fall_zero) - 300
-let midpoint_down = 500 * ($rise_down + $fall_down) - 300
-let midpoint_up = 500 * ($rise_up + $fall_up) - 300
-let range_up = midpoint_up - midpoint_zero
-let range_down = midpoint_zero - midpoint_down
-
-* one hysteresis line a code, each judged
-echo hysteresis_mv = $&hysteresis_zero
-echo hysteresis_mv = $&hysteresis_down
-echo hysteresis_mv = $&hysteresis_up
-echo hysteresis_code0_mv = $&hysteresis_zero
-echo hysteresis_minus63_mv = $&hysteresis_down
-echo hysteresis_plus63_mv = $&hysteresis_up
+let midpoint_zero = $midpoint_0
+let range_up = $midpoint_63 - $midpoint_0
+let range_down = $midpoint_0 - $midpoint_-63
 echo midpoint_zero_mv = $&midpoint_zero
 echo range_up_mv = $&range_up
 echo range_down_mv = $&range_down
