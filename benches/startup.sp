@@ -1,4 +1,4 @@
-* startup: decisions and bias lines after a supply ramp
+* startup: decisions and the derived bias line after a supply ramp
 .include circuits/gorse_trip.sp
 .include benches/lib/harness.sp
 
@@ -39,6 +39,9 @@ meas tran vbp_settled_v find v(xdut.vbp) at=31u
 meas tran vcg_settled_v find v(xdut.vcg) at=31u
 meas tran v1_settled_v find v(xdut.v1) at=31u
 meas tran vr_settled_v find v(xdut.xcore.vr) at=31u
+* the device's state at the last time point, 31 us
+let vbp_line_ua = 1e6 * abs(@n.xdut.xbias.xmdp.nsg13_lv_pmos[ids])
+echo vbp_line_ua = $&vbp_line_ua
 set supply = "$&vdd_settled_v"
 set out_high = "$&out_high_v"
 
@@ -47,6 +50,9 @@ alterparam vin=0.27
 reset
 tran 20n 31u
 meas tran out_low_v find v(out) at=31u
+* the device's state at the last time point, 31 us
+let vbp_line_ua = 1e6 * abs(@n.xdut.xbias.xmdp.nsg13_lv_pmos[ids])
+echo vbp_line_ua = $&vbp_line_ua
 set out_low = "$&out_low_v"
 
 let threshold = $supply / 2
