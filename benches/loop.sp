@@ -9,6 +9,16 @@
 vsupply vsup 0 {vdd}
 rsupply vsup vdd 2
 xdecouple vdd 0 cparasitic c=20p
+
+* The gain stage and the output sit at their switching point here, where their
+* supply current follows the decision with enormous gain. Through a shared 2
+* ohm that current moves vdd, which is M1's source, and at full-scale codes
+* it reaches the mirror loop beside vrg (input_stage-loop-full-scale-codes
+* note). They get a supply of their own, with the same impedance, so the
+* bench reads the mirror loop alone.
+vsupply_decision vsup_decision 0 {vdd}
+rsupply_decision vsup_decision vdd_decision 2
+xdecouple_decision vdd_decision 0 cparasitic c=20p
 iref vdd ibias 2u
 rref vdd ibias 100meg
 vinp inp_drive 0 0.3
@@ -37,15 +47,15 @@ xbuf4 trim4 code4 vdd 0 sg13g2_buf_1
 xbuf5 trim5 code5 vdd 0 sg13g2_buf_1
 xbuf6 trim6 code6 vdd 0 sg13g2_buf_1
 xbufh half code_high vdd 0 sg13g2_buf_1
-xbufy hyst_en code_low vdd 0 sg13g2_buf_1
+xbufy hyst_en code_low vdd_decision 0 sg13g2_buf_1
 
 * gorse_trip with the input stage placed on its own
 xbias vdd 0 ibias vbn vbp vcg bias
 xinput vdd 0 inp inn vbn vbp vcg v1 vrd vrg ia ib input_stage
 xdac vdd 0 vbn vcg trim0 trim1 trim2 trim3 trim4 trim5 trim6 half v1 ia trim_dac
-xgain vdd 0 ia ib vbn hyst_en outg gain_stage
-xout vdd 0 outg out outbuf
-xload load out vdd 0 sg13g2_buf_1
+xgain vdd_decision 0 ia ib vbn hyst_en outg gain_stage
+xout vdd_decision 0 outg out outbuf
+xload load out vdd_decision 0 sg13g2_buf_1
 
 * Both injections go in at vrd and the voltage probe lifts vrg, so the
 * return ratios are read as -v(vrd)/v(vrg) and from i(vprobe).
@@ -84,7 +94,7 @@ xcore_ufeed xdac.ufeed 0 cparasitic c=2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vdd) v(vrd) v(vrg) i(vprobe)
+save v(out) v(vdd_decision) v(vrd) v(vrg) i(vprobe)
 
 * code zero, then -63 and +63 as sign and magnitude bits
 foreach code 0 -63 63
@@ -114,7 +124,7 @@ foreach code 0 -63 63
   alter vprobe acmag = 0
   alter iprobe acmag = 0
   dc vinp 0.05 0.55 0.1m
-  let level = mean(v(vdd)) / 2
+  let level = mean(v(vdd_decision)) / 2
   meas dc trip when v(out)=$&level cross=1
   let balance = 1000 * (trip - 0.3)
   echo balance_{$name}_mv = $&balance

@@ -28,3 +28,6 @@ The bench's own deck, copied with the supply resistance set to 1 mohm and read b
 
 ## Fix
 None in the input stage. The path runs through the latch, the output buffer and the harness's supply, and no change to M1, Mcg or the DAC removes the share that an unbalanced pair passes to the decision. The row is met at every corner with this version (76.9 to 87.9 degrees, loop bench, schematic), but at fast_hot, code -63, the bench reads the loop through a low-frequency return ratio of 8.3 dB, against 34.0 dB with a stiff supply, so the pass there rests on the sign of r. The crossover itself is read correctly, because the decision path acts only well below it. The bench should read the mirror loop with the decision path quiet, for example a little past the trip, where the output stage sits at a rail, or with its supply held for the small-signal analysis.
+
+## Bench change
+The loop bench now feeds the gain stage, the output buffer and their standard cells from a supply of their own, with the same 2 ohm and 20 pF as the harness. The path through the shared supply is a question of supply rejection at the comparator's switching point, not of the mirror loop's stability. With the new gain stage the shared supply had stopped the bench at fast_hot, code +63 ("T has 180 deg at 1 Hz", extracted core in the whole circuit, schematic input stage in the bench). With separate supplies the bench reads 75.1 to 79.6 degrees at typical, slow_hot and fast_hot over the three codes, with 34 to 52 dB of low-frequency return ratio.
