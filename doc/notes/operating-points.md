@@ -3,49 +3,49 @@
 
 These figures show how the trim tracks the pair over process and temperature. Each point is the whole comparator (schematic, no mismatch) at the balance it reaches with hysteresis off, as during a search: inp is swept with inn at 0.3 V and the operating point is taken at the trip. Each process runs at the supply of its sign-off corners (tt 1.2 V, ss 1.08 V, ff 1.32 V) with the kit's matching resistor and capacitor sections, so the ratios to 27 C change only the temperature. Saturation margins are VDS - VDSAT, with VDSAT the model's own saturation voltage (vdss of PSP 103).
 
-The trim step is the trip shift from code -8 to code +8 divided by 16 codes, half unit off. It should follow 1/(gm/ID of M4), so its ratio to 27 C is set beside that of 1/(gm/ID) taken from M4 at code zero. Tracking is the first ratio over the second, minus one. The largest tracking error is +0.6% at ss and 125 C.
+The trim step is the trip shift from code -8 to code +8 divided by 16 codes, half unit off. It should follow 1/(gm/ID of M4), so its ratio to 27 C is set beside that of 1/(gm/ID) taken from M4 at code zero. Tracking is the first ratio over the second, minus one. The largest tracking error is -2.1% at ff and 125 C.
 
 ## Currents
 
 | Process | Temperature (C) | I3 (uA) | I4 (uA) | Unit (nA) | Half unit (nA) | Half / unit | Full scale / I4 |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 2.517 | 2.491 | 19.91 | 9.83 | 0.494 | 0.507 |
-| tt | 27 | 2.521 | 2.504 | 19.92 | 9.91 | 0.497 | 0.505 |
-| tt | 125 | 2.531 | 2.523 | 19.94 | 9.98 | 0.500 | 0.502 |
-| ss | -40 | 2.506 | 2.453 | 19.70 | 9.75 | 0.495 | 0.510 |
-| ss | 27 | 2.509 | 2.471 | 19.75 | 9.84 | 0.498 | 0.507 |
-| ss | 125 | 2.516 | 2.493 | 19.79 | 9.92 | 0.501 | 0.504 |
-| ff | -40 | 2.533 | 2.526 | 20.10 | 9.90 | 0.493 | 0.505 |
-| ff | 27 | 2.545 | 2.544 | 20.07 | 9.97 | 0.497 | 0.501 |
-| ff | 125 | 2.582 | 2.586 | 20.10 | 10.05 | 0.500 | 0.494 |
+| tt | -40 | 2.513 | 2.507 | 19.87 | 9.81 | 0.494 | 0.503 |
+| tt | 27 | 2.517 | 2.519 | 19.88 | 9.89 | 0.497 | 0.501 |
+| tt | 125 | 2.527 | 2.538 | 19.91 | 9.97 | 0.500 | 0.498 |
+| ss | -40 | 2.502 | 2.494 | 19.68 | 9.74 | 0.495 | 0.501 |
+| ss | 27 | 2.506 | 2.508 | 19.72 | 9.83 | 0.498 | 0.499 |
+| ss | 125 | 2.513 | 2.524 | 19.77 | 9.90 | 0.501 | 0.497 |
+| ff | -40 | 2.528 | 2.516 | 20.06 | 9.88 | 0.493 | 0.506 |
+| ff | 27 | 2.541 | 2.537 | 20.04 | 9.95 | 0.497 | 0.501 |
+| ff | 125 | 2.578 | 2.604 | 20.07 | 10.04 | 0.500 | 0.489 |
 
 ## Saturation margins
 
 | Process | Temperature (C) | M5 (mV) | Ib (mV) | Mcg (mV) | d3 (V) | d3 - vbn (mV) |
 |---|---|---|---|---|---|---|
 | tt | -40 | 243 | 291 | 292 | 0.384 | +1 |
-| tt | 27 | 196 | 232 | 315 | 0.370 | +5 |
-| tt | 125 | 121 | 129 | 367 | 0.348 | +13 |
-| ss | -40 | 274 | 338 | 91 | 0.416 | -10 |
-| ss | 27 | 227 | 280 | 113 | 0.401 | -7 |
-| ss | 125 | 151 | 176 | 165 | 0.379 | +0 |
-| ff | -40 | 211 | 241 | 496 | 0.351 | +9 |
-| ff | 27 | 165 | 183 | 518 | 0.337 | +14 |
-| ff | 125 | 92 | 80 | 570 | 0.318 | +24 |
+| tt | 27 | 196 | 233 | 315 | 0.369 | +4 |
+| tt | 125 | 120 | 129 | 368 | 0.347 | +12 |
+| ss | -40 | 276 | 338 | 89 | 0.418 | -8 |
+| ss | 27 | 228 | 280 | 112 | 0.402 | -6 |
+| ss | 125 | 152 | 176 | 164 | 0.380 | +1 |
+| ff | -40 | 209 | 241 | 498 | 0.349 | +8 |
+| ff | 27 | 163 | 183 | 520 | 0.336 | +12 |
+| ff | 125 | 89 | 80 | 573 | 0.315 | +22 |
 
 ## Trim step
 
 | Process | Temperature (C) | gm/ID of M4 (1/V) | Step (mV/code) | Step / step at 27 C | 1/(gm/ID) / same at 27 C | Tracking | Range up (mV) | Range down (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 23.20 | 0.3441 | 0.834 | 0.833 | +0.1% | 19.1 | 27.0 |
-| tt | 27 | 19.32 | 0.4127 | 1.000 | 1.000 | +0.0% | 22.7 | 32.7 |
-| tt | 125 | 15.45 | 0.5186 | 1.257 | 1.251 | +0.5% | 28.4 | 41.6 |
-| ss | -40 | 23.23 | 0.3416 | 0.829 | 0.829 | -0.1% | 19.1 | 26.5 |
-| ss | 27 | 19.26 | 0.4122 | 1.000 | 1.000 | +0.0% | 22.8 | 32.4 |
-| ss | 125 | 15.36 | 0.5200 | 1.261 | 1.254 | +0.6% | 28.5 | 41.5 |
-| ff | -40 | 23.26 | 0.3439 | 0.839 | 0.834 | +0.5% | 19.0 | 27.1 |
-| ff | 27 | 19.40 | 0.4099 | 1.000 | 1.000 | +0.0% | 22.6 | 32.5 |
-| ff | 125 | 15.49 | 0.5118 | 1.248 | 1.252 | -0.3% | 28.0 | 40.7 |
+| tt | -40 | 23.23 | 0.3449 | 0.835 | 0.833 | +0.2% | 19.1 | 27.0 |
+| tt | 27 | 19.36 | 0.4131 | 1.000 | 1.000 | +0.0% | 22.8 | 32.8 |
+| tt | 125 | 15.50 | 0.5173 | 1.252 | 1.249 | +0.2% | 28.3 | 41.5 |
+| ss | -40 | 23.13 | 0.3431 | 0.830 | 0.831 | -0.1% | 19.1 | 26.6 |
+| ss | 27 | 19.21 | 0.4133 | 1.000 | 1.000 | +0.0% | 22.9 | 32.5 |
+| ss | 125 | 15.35 | 0.5197 | 1.258 | 1.251 | +0.5% | 28.5 | 41.5 |
+| ff | -40 | 23.40 | 0.3441 | 0.840 | 0.834 | +0.8% | 19.0 | 27.1 |
+| ff | 27 | 19.52 | 0.4095 | 1.000 | 1.000 | +0.0% | 22.5 | 32.5 |
+| ff | 125 | 15.56 | 0.5028 | 1.228 | 1.254 | -2.1% | 27.6 | 40.5 |
 
 The ranges here are the hysteresis-off trips at codes +63 and -63 with the half unit, from the code-zero trip. The trip bench's rows read the same codes with hysteresis on, from the midpoints.
 
@@ -55,14 +55,14 @@ The vr floor must stay off at balance. The figure is the largest current of its 
 
 | Process | Temperature (C) | Floor current / Mcg current |
 |---|---|---|
-| tt | -40 | 1.2e-18 |
-| tt | 27 | 2.1e-14 |
-| tt | 125 | 1.0e-10 |
-| ss | -40 | 2.1e+00 |
-| ss | 27 | 1.1e-12 |
-| ss | 125 | 2.5e-09 |
+| tt | -40 | 1.3e-18 |
+| tt | 27 | 2.2e-14 |
+| tt | 125 | 1.1e-10 |
+| ss | -40 | 1.6e-16 |
+| ss | 27 | 1.2e-12 |
+| ss | 125 | 2.6e-09 |
 | ff | -40 | 5.0e-21 |
 | ff | 27 | 2.5e-16 |
-| ff | 125 | 3.2e-12 |
+| ff | 125 | 3.3e-12 |
 
 Each run leaves its deck and ngspice log under build/optable/PROCESS_TEMPERATURE/ (not kept in the repository).
