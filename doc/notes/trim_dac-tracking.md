@@ -10,7 +10,7 @@ The 2 uA bench reference flows into two NMOS fingers of 1 um by 4 um (xmref), so
 |---|---|---|
 | vbn reference | xmref, 2 NMOS units | 2 uA |
 | vbp diode | xmsp (1 NMOS unit, cascoded by xmcp) into xmdp (4 PMOS units of 1 um by 4 um) | 1 uA, 0.25 uA a PMOS unit |
-| vcg replica | xmsc (4 vbp units) through xmcr (2 units of Mcg) into xmsr (1 NMOS unit as a diode) | 1 uA |
+| vcg replica | the reference current through xmcr (4 units of Mcg) above xmref | 2 uA, shared with the vbn reference |
 | I5 | M5, 4 NMOS units | 4 uA |
 | Ib, Mcg | xmb, 6 vbp units; Mcg, 3 NMOS units of 1 um by 1 um | 1.5 uA |
 | I3 = I5 - Ib | | 2.5 uA |
@@ -31,7 +31,7 @@ A copy only keeps its ratio if it works at its reference's drain voltage or is d
 | NMOS 1 um by 1 um | 0.5 uA | +29% to +39% |
 | PMOS 1 um by 4 um | 0.5 uA and 0.15 uA | +1.3% to +1.9% |
 
-The reference units therefore need their drains held at vbn, the reference diode's own voltage. The vcg replica stacks two Mcg units at Mcg's density over one reference unit connected as a diode, so vcg = vbn + VGS(Mcg) and d3 = vcg - VGS(Mcg) sits near vbn. M5 then copies xmref at nearly its own drain voltage (d3 within 24 mV of vbn at every point of the operating-point table). The two other vbn copies whose drains would swing, the vbp feeder and the DAC feeder, get a cascode of two Mcg units from vcg, which holds their drains near vbn as well. The PMOS copies (Ib, xmsc and the DAC sources) are left without cascodes, because a 4 um PMOS moves less than 2% over half a volt.
+The reference units therefore need their drains held at vbn, the reference diode's own voltage. The reference current runs through four Mcg units at Mcg's density and then the reference diode, so vcg = vbn + VGS(Mcg) and d3 = vcg - VGS(Mcg) sits near vbn. M5 then copies xmref at nearly its own drain voltage (d3 within 22 mV of vbn at every point of the operating-point table). An earlier replica was fed from vbp while vbp's feeder was cascoded from vcg, which gave the bias a state without current (bias-dead-state note). The two other vbn copies whose drains would swing, the vbp feeder and the DAC feeder, get a cascode of two Mcg units from vcg, which holds their drains near vbn as well. The PMOS copies (Ib and the DAC sources) are left without cascodes, because a 4 um PMOS moves less than 2% over half a volt.
 
 Mcg stays at 1 um. A 2 um version was tried and cost 6 degrees of the mirror loop's margin at code zero (loop bench at typical, schematic) through its larger capacitance at d3.
 
