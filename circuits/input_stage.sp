@@ -4,11 +4,11 @@
 * low-voltage mirror
 xm1 v1 vrg vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ weak inversion for headroom at slow_cold
 xm2 d2 vrg vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ copy of M1
-xmlim ia inn d2 d2 sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u $ twice M3, holds d2 near v1 and bounds ia
+xmlim ia inn d2 d2 sg13_lv_pmos w=24u l=1u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u $ twice M3 in four 6 um units as drawn, holds d2 near v1
 
 * asymmetric pair, one n-well on v1
-xm3 d3 inp v1 v1 sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ follower, 12 um2 for 0.9 mV sigma
-xm4 ib inn v1 v1 sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ partner, same as M3
+xm3 d3 inp v1 v1 sg13_lv_pmos w=12u l=1u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u $ follower, 12 um2 for 0.9 mV sigma, four 3 um units as drawn
+xm4 ib inn v1 v1 sg13_lv_pmos w=12u l=1u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u $ partner, same as M3
 
 * fold, I3 = I5 - Ib = 4 - 1.5 uA
 xm5 d3 vbn vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ four reference units, drain held near vbn by the vcg replica

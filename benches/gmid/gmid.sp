@@ -30,8 +30,8 @@ xp_l013 dp_l013 0 g g sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 xp_l05 dp_l05 0 g g sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_l1 dp_l1 0 g g sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_l4 dp_l4 0 g g sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_pair dp_pair 0 g g sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xp_m1 dp_m1 0 g g sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xp_pair dp_pair 0 g g sg13_lv_pmos w=12u l=1u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u
+xp_m1 dp_m1 0 g g sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 .dc vg 0 {vdd} 1m
 

@@ -8,3 +8,6 @@ The vbp line was made by an NMOS reference unit with a cascode whose gate is vcg
 
 ## Fix
 The reference current now runs through the Mcg replica (four Mcg units at 0.5 uA) and then the reference diode, so vcg and vbn both come straight from the reference, and the vcg replica's own feeder is gone. The densities are the ones of the old replica, so d3 still sits at vbn. The startup bench now also prints the current of the vbp line, and the project row startup_bias holds it to 0.9 to 1.1 uA at every corner. With the old bias that row reads 1.1e-6 uA at slow_cold; with the new one it reads 0.998 to 1.009 uA at the five corners (startup bench, extracted core). The bias also draws 1 uA less.
+
+## Compliance of the reference input
+The reference input ibias now sits at the top of the stack, at vcg, and no longer at one NMOS diode. At slow_cold it reads 0.839 V with vdd at 1.08 V (operating point of a scratch deck at slow_cold, code zero, schematic), so the source that feeds the 2 uA reference must stay in saturation with 0.24 V across it. The first bias left 0.67 V there. The benches feed the reference from an ideal 2 uA source, so none of them can see a source that runs out of headroom. The chip's reference must be specified for this compliance.

@@ -17,8 +17,8 @@ The threshold column is a constant-current threshold: VGS (VSG for PMOS) at 100 
 
 | Device | Instances | W/L | ID (uA) | VGS or VSG (V) | gm/ID (1/V) | Threshold (V) |
 |---|---|---|---|---|---|---|
-| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.392 | 19.6 | 0.358 |
-| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.421 | 18.3 | 0.377 |
+| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.389 | 19.9 | 0.355 |
+| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.396 | 18.9 | 0.353 |
 | bias diode (nmos) | bias xmref | 2/4 | 2 | 0.355 | 11.4 | 0.162 |
 | load unit (nmos) | gain_stage xload_* | 1/4 | 1.25 | 0.380 | 10.4 | 0.166 |
 
@@ -26,8 +26,8 @@ The threshold column is a constant-current threshold: VGS (VSG for PMOS) at 100 
 
 | Device | Instances | W/L | ID (uA) | VGS or VSG (V) | gm/ID (1/V) | Threshold (V) |
 |---|---|---|---|---|---|---|
-| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.471 | 23.4 | 0.442 |
-| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.498 | 21.7 | 0.461 |
+| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.468 | 23.8 | 0.440 |
+| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.475 | 22.6 | 0.439 |
 | bias diode (nmos) | bias xmref | 2/4 | 2 | 0.413 | 13.9 | 0.258 |
 | load unit (nmos) | gain_stage xload_* | 1/4 | 1.25 | 0.439 | 12.6 | 0.265 |
 
@@ -35,8 +35,8 @@ The threshold column is a constant-current threshold: VGS (VSG for PMOS) at 100 
 
 | Device | Instances | W/L | ID (uA) | VGS or VSG (V) | gm/ID (1/V) | Threshold (V) |
 |---|---|---|---|---|---|---|
-| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.372 | 15.5 | 0.329 |
-| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.405 | 14.6 | 0.349 |
+| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.369 | 15.7 | 0.326 |
+| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.379 | 15.1 | 0.325 |
 | bias diode (nmos) | bias xmref | 2/4 | 2 | 0.366 | 8.4 | 0.105 |
 | load unit (nmos) | gain_stage xload_* | 1/4 | 1.25 | 0.401 | 7.7 | 0.112 |
 
@@ -44,8 +44,8 @@ The threshold column is a constant-current threshold: VGS (VSG for PMOS) at 100 
 
 | Device | Instances | W/L | ID (uA) | VGS or VSG (V) | gm/ID (1/V) | Threshold (V) |
 |---|---|---|---|---|---|---|
-| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.377 | 23.7 | 0.349 |
-| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.403 | 22.0 | 0.367 |
+| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.372 | 24.0 | 0.345 |
+| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.378 | 22.8 | 0.343 |
 | bias diode (nmos) | bias xmref | 2/4 | 2 | 0.334 | 14.4 | 0.182 |
 | load unit (nmos) | gain_stage xload_* | 1/4 | 1.25 | 0.352 | 13.0 | 0.183 |
 
@@ -53,8 +53,8 @@ The threshold column is a constant-current threshold: VGS (VSG for PMOS) at 100 
 
 | Device | Instances | W/L | ID (uA) | VGS or VSG (V) | gm/ID (1/V) | Threshold (V) |
 |---|---|---|---|---|---|---|
-| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.275 | 15.8 | 0.232 |
-| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.306 | 14.9 | 0.251 |
+| input pair (pmos) | input_stage xm3, xm4 | 12/1 | 2.5 | 0.269 | 16.0 | 0.227 |
+| mirror M1 (pmos) | input_stage xm1 | 20/1 | 5 | 0.278 | 15.4 | 0.225 |
 | bias diode (nmos) | bias xmref | 2/4 | 2 | 0.285 | 8.7 | 0.030 |
 | load unit (nmos) | gain_stage xload_* | 1/4 | 1.25 | 0.312 | 7.9 | 0.029 |
 

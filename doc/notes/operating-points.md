@@ -3,21 +3,21 @@
 
 These figures show how the trim tracks the pair over process and temperature. Each point is the whole comparator (schematic, no mismatch) at the balance it reaches with hysteresis off, as during a search: inp is swept with inn at 0.3 V and the operating point is taken at the trip. Each process runs at the supply of its sign-off corners (tt 1.2 V, ss 1.08 V, ff 1.32 V) with the kit's matching resistor and capacitor sections, so the ratios to 27 C change only the temperature. Saturation margins are VDS - VDSAT, with VDSAT the model's own saturation voltage (vdss of PSP 103).
 
-The trim step is the trip shift from code -8 to code +8 divided by 16 codes, half unit off. It should follow 1/(gm/ID of M4), so its ratio to 27 C is set beside that of 1/(gm/ID) taken from M4 at code zero. Tracking is the first ratio over the second, minus one. The largest tracking error is -2.1% at ff and 125 C.
+The trim step is the trip shift from code -8 to code +8 divided by 16 codes, half unit off. It should follow 1/(gm/ID of M4), so its ratio to 27 C is set beside that of 1/(gm/ID) taken from M4 at code zero. Tracking is the first ratio over the second, minus one. The largest tracking error is -2.0% at ff and 125 C.
 
 ## Currents
 
 | Process | Temperature (C) | I3 (uA) | I4 (uA) | Unit (nA) | Half unit (nA) | Half / unit | Full scale / I4 |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 2.513 | 2.507 | 19.87 | 9.81 | 0.494 | 0.503 |
-| tt | 27 | 2.517 | 2.519 | 19.88 | 9.89 | 0.497 | 0.501 |
-| tt | 125 | 2.527 | 2.538 | 19.91 | 9.97 | 0.500 | 0.498 |
-| ss | -40 | 2.502 | 2.494 | 19.68 | 9.74 | 0.495 | 0.501 |
-| ss | 27 | 2.506 | 2.508 | 19.72 | 9.83 | 0.498 | 0.499 |
-| ss | 125 | 2.513 | 2.524 | 19.77 | 9.90 | 0.501 | 0.497 |
-| ff | -40 | 2.528 | 2.516 | 20.06 | 9.88 | 0.493 | 0.506 |
-| ff | 27 | 2.541 | 2.537 | 20.04 | 9.95 | 0.497 | 0.501 |
-| ff | 125 | 2.578 | 2.604 | 20.07 | 10.04 | 0.500 | 0.489 |
+| tt | -40 | 2.513 | 2.537 | 19.87 | 9.81 | 0.494 | 0.497 |
+| tt | 27 | 2.517 | 2.541 | 19.88 | 9.89 | 0.497 | 0.497 |
+| tt | 125 | 2.527 | 2.553 | 19.91 | 9.97 | 0.500 | 0.495 |
+| ss | -40 | 2.502 | 2.545 | 19.68 | 9.74 | 0.495 | 0.491 |
+| ss | 27 | 2.506 | 2.545 | 19.72 | 9.83 | 0.498 | 0.492 |
+| ss | 125 | 2.513 | 2.548 | 19.77 | 9.90 | 0.501 | 0.493 |
+| ff | -40 | 2.528 | 2.536 | 20.06 | 9.88 | 0.493 | 0.502 |
+| ff | 27 | 2.541 | 2.553 | 20.04 | 9.95 | 0.497 | 0.498 |
+| ff | 125 | 2.578 | 2.616 | 20.07 | 10.04 | 0.500 | 0.487 |
 
 ## Saturation margins
 
@@ -26,26 +26,26 @@ The trim step is the trip shift from code -8 to code +8 divided by 16 codes, hal
 | tt | -40 | 243 | 291 | 292 | 0.384 | +1 |
 | tt | 27 | 196 | 233 | 315 | 0.369 | +4 |
 | tt | 125 | 120 | 129 | 368 | 0.347 | +12 |
-| ss | -40 | 276 | 338 | 89 | 0.418 | -8 |
-| ss | 27 | 228 | 280 | 112 | 0.402 | -6 |
-| ss | 125 | 152 | 176 | 164 | 0.380 | +1 |
-| ff | -40 | 209 | 241 | 498 | 0.349 | +8 |
+| ss | -40 | 276 | 339 | 88 | 0.418 | -8 |
+| ss | 27 | 228 | 281 | 111 | 0.402 | -6 |
+| ss | 125 | 152 | 177 | 164 | 0.380 | +1 |
+| ff | -40 | 209 | 242 | 498 | 0.349 | +8 |
 | ff | 27 | 163 | 183 | 520 | 0.336 | +12 |
-| ff | 125 | 89 | 80 | 573 | 0.315 | +22 |
+| ff | 125 | 89 | 80 | 572 | 0.315 | +22 |
 
 ## Trim step
 
 | Process | Temperature (C) | gm/ID of M4 (1/V) | Step (mV/code) | Step / step at 27 C | 1/(gm/ID) / same at 27 C | Tracking | Range up (mV) | Range down (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 23.23 | 0.3449 | 0.835 | 0.833 | +0.2% | 19.1 | 27.0 |
-| tt | 27 | 19.36 | 0.4131 | 1.000 | 1.000 | +0.0% | 22.8 | 32.8 |
-| tt | 125 | 15.50 | 0.5173 | 1.252 | 1.249 | +0.2% | 28.3 | 41.5 |
-| ss | -40 | 23.13 | 0.3431 | 0.830 | 0.831 | -0.1% | 19.1 | 26.6 |
-| ss | 27 | 19.21 | 0.4133 | 1.000 | 1.000 | +0.0% | 22.9 | 32.5 |
-| ss | 125 | 15.35 | 0.5197 | 1.258 | 1.251 | +0.5% | 28.5 | 41.5 |
-| ff | -40 | 23.40 | 0.3441 | 0.840 | 0.834 | +0.8% | 19.0 | 27.1 |
-| ff | 27 | 19.52 | 0.4095 | 1.000 | 1.000 | +0.0% | 22.5 | 32.5 |
-| ff | 125 | 15.56 | 0.5028 | 1.228 | 1.254 | -2.1% | 27.6 | 40.5 |
+| tt | -40 | 23.49 | 0.3407 | 0.834 | 0.833 | +0.1% | 18.8 | 26.8 |
+| tt | 27 | 19.57 | 0.4084 | 1.000 | 1.000 | +0.0% | 22.4 | 32.6 |
+| tt | 125 | 15.65 | 0.5121 | 1.254 | 1.250 | +0.3% | 27.9 | 41.2 |
+| ss | -40 | 23.32 | 0.3400 | 0.830 | 0.831 | -0.2% | 18.9 | 26.6 |
+| ss | 27 | 19.39 | 0.4096 | 1.000 | 1.000 | +0.0% | 22.6 | 32.4 |
+| ss | 125 | 15.50 | 0.5151 | 1.258 | 1.251 | +0.5% | 28.1 | 41.3 |
+| ff | -40 | 23.69 | 0.3396 | 0.839 | 0.833 | +0.7% | 18.7 | 26.9 |
+| ff | 27 | 19.74 | 0.4047 | 1.000 | 1.000 | +0.0% | 22.2 | 32.2 |
+| ff | 125 | 15.72 | 0.4976 | 1.230 | 1.255 | -2.0% | 27.2 | 40.1 |
 
 The ranges here are the hysteresis-off trips at codes +63 and -63 with the half unit, from the code-zero trip. The trip bench's rows read the same codes with hysteresis on, from the midpoints.
 
@@ -56,12 +56,12 @@ The vr floor must stay off at balance. The figure is the largest current of its 
 | Process | Temperature (C) | Floor current / Mcg current |
 |---|---|---|
 | tt | -40 | 1.3e-18 |
-| tt | 27 | 2.2e-14 |
+| tt | 27 | 2.3e-14 |
 | tt | 125 | 1.1e-10 |
-| ss | -40 | 1.6e-16 |
-| ss | 27 | 1.2e-12 |
-| ss | 125 | 2.6e-09 |
-| ff | -40 | 5.0e-21 |
+| ss | -40 | 1.7e-16 |
+| ss | 27 | 1.3e-12 |
+| ss | 125 | 2.7e-09 |
+| ff | -40 | 5.1e-21 |
 | ff | 27 | 2.5e-16 |
 | ff | 125 | 3.3e-12 |
 

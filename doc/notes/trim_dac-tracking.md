@@ -43,7 +43,7 @@ Each bit is 2^k source fingers whose current is steered, never switched off: a P
 
 The half unit is two source fingers in series at the same gate. For a uniform channel with one bulk this is exactly a device of twice the length at the same gate voltage, so it carries half a unit in weak inversion too.
 
-Full scale is 63.5 units, 0.494 to 0.510 of I4 at code zero over the operating-point table. At code -63 the latch keeps I3 - It = 1.25 uA (tt, -40 C) to 1.31 uA (ff, 125 C), half of the balance current. The range on the raising side compresses as ln(1 + It / I4) / (gm/ID). With gm/ID of M4 at 23.2 /V at -40 C this would be 17.5 mV in weak inversion, and the trip bench reads 19.0 to 19.3 mV at the cold corners because gm/ID falls as M4's current rises to 3.75 uA.
+Full scale is 63.5 units, 0.487 to 0.502 of I4 at code zero over the operating-point table. At code -63 the latch keeps I3 - It = 1.25 uA (tt, -40 C) to 1.31 uA (ff, 125 C), half of the balance current. The range on the raising side compresses as ln(1 + It / I4) / (gm/ID). With gm/ID of M4 at 23.2 /V at -40 C this would be 17.5 mV in weak inversion, and the trip bench reads 19.0 to 19.3 mV at the cold corners because gm/ID falls as M4's current rises to 3.75 uA.
 
 ## Leakage at 125 C
 
@@ -51,14 +51,14 @@ At fast_hot, code zero, with every bit dumped, the sum node passes 0.14 nA into 
 
 ## Results
 
-The operating-point table (`make optable`, schematic, in doc/notes/operating-points.md) gives the step's ratio to 27 C within 0.6% of the ratio of 1/(gm/ID of M4) at -40 and 125 C for tt, ss and ff, against the first circuit's 1.65 / 1.25. The same table gives I3 from 2.506 to 2.582 uA, a unit of 19.70 to 20.10 nA and a half unit of 0.493 to 0.501 of the unit.
+The operating-point table (`make optable`, schematic, in doc/notes/operating-points.md) gives the step's ratio to 27 C within 0.7% of the ratio of 1/(gm/ID of M4) at -40 and 125 C for tt, ss and ff except at ff and 125 C, where the step rises 2.0% less than 1/(gm/ID), against the first circuit's 1.65 / 1.25. The same table gives I3 from 2.502 to 2.578 uA, a unit of 19.68 to 20.07 nA and a half unit of 0.493 to 0.501 of the unit.
 
 | Margin (VDS - VDSAT) | Lowest | Where |
 |---|---|---|
-| M5 | 92 mV | ff, 125 C, 1.32 V |
+| M5 | 89 mV | ff, 125 C, 1.32 V |
 | Ib | 80 mV | ff, 125 C, 1.32 V |
-| Mcg | 91 mV | ss, -40 C, 1.08 V |
+| Mcg | 88 mV | ss, -40 C, 1.08 V |
 
-The drift bench, which trims each mismatch sample at 27 C and 1.2 V and reads it at the four supply and temperature extremes, gives a worst offset of 1.54 mV at typical, 1.40 mV at slow_cold and 1.24 mV at fast_hot over 16 samples each (schematic), against 5.24 mV at typical in the first circuit. The trim bench at typical finds codes from -8 to +10 on the same samples.
+The drift bench, which trims each mismatch sample at 27 C and 1.2 V and reads it at the four supply and temperature extremes, gave a worst offset of 1.54 mV at typical, 1.40 mV at slow_cold and 1.24 mV at fast_hot over 16 samples each with the first gain stage (schematic), against 5.24 mV at typical in the first circuit. With the present gain stage and the extracted core the worst is 1.97 mV (slow_cold, sample 7, code -15; whole sign-off run at commit 1bcc042). For the largest codes the drift is then 0.30 to 0.32 of the correction, and the DAC's own tracking is not the cause: without mismatch at tt the shift of codes -15 and +15 at -40 and 125 C is 0.832 and 1.256, and 0.837 and 1.251, of its 27 C value, against 0.833 and 1.249 for 1/(gm/ID of M4) (scratch deck, schematic). The gain stage's loads carry a larger share of the untrimmed offset than planned, and their input-referred share does not follow the step. The trim bench at typical finds codes from -8 to +10 on the same samples.
 
-d3 sits at 0.318 V (ff), 0.348 V (tt) and 0.379 V (ss) at 125 C, a little above the 0.25 to 0.3 V first aimed at, because it follows vbn. Mcg's margin at slow_cold is what limits it from above, and that margin is 91 mV.
+d3 sits at 0.318 V (ff), 0.348 V (tt) and 0.379 V (ss) at 125 C, a little above the 0.25 to 0.3 V first aimed at, because it follows vbn. Mcg's margin at slow_cold is what limits it from above, and that margin is 88 mV.
