@@ -4,14 +4,24 @@
 
 .param tclk=5u
 .param tsearch=60u span=0.02 tramp=40u tgap=5u
-.param t1={tsearch} t2={t1+tramp} t3={t2+tramp} t4={t3+tgap} t5={t4+tramp} t6={t5+tramp}
+.param window=0.010 slow=100 fast=2000
+.param tfast={(span-window)/fast} tslow={window/slow} tedge={span/fast}
+.param t1={tsearch} a1={t1+tedge} a2={a1+tslow} a3={a2+tfast} a4={a3+tedge} a5={a4+tslow}
+.param t3={a5+tfast} t4={t3+tgap} t5={t4+tramp} t6={t5+tramp}
 
 vsupply vsup 0 {vdd}
 vinn inn_drive 0 0.3
 
-* search at 0.3 V, then two triangles at 1 mV/us, hysteresis on and then off
-vinp inp_drive 0 pwl(0 0.3 {t1-tgap} 0.3 {t1} {0.3-span} {t2} {0.3+span}
-+ {t3} {0.3-span} {t4} {0.3-span} {t5} {0.3+span} {t6} {0.3-span})
+* Search at 0.3 V, then two triangles, hysteresis on and then off. The search
+* leaves the hysteresis-off trip near 0.3 V, so the hysteresis-on trips of a
+* part inside the specification lie 2 to 9 mV either side of it. The first
+* triangle crosses the 10 mV on either side at 0.1 mV/us and the rest at
+* 2 mV/us, because the gain stage's lag adds to the hysteresis in proportion
+* to the rate (0.25 mV more at 1 mV/us than at 0.5 mV/us). The second
+* triangle runs at 1 mV/us, where the lags of the two trips cancel.
+vinp inp_drive 0 pwl(0 0.3 {t1-tgap} 0.3 {t1} {0.3-span}
++ {a1} 0.3 {a2} {0.3+window} {a3} {0.3+span} {a4} 0.3 {a5} {0.3-window} {t3} {0.3-span}
++ {t4} {0.3-span} {t5} {0.3+span} {t6} {0.3-span})
 
 * clock, reset and start with real edges
 vclk clk 0 pulse(0 {vdd} {tclk/2} 10n 10n {tclk/2-10n} {tclk})
@@ -39,20 +49,37 @@ aout [d_done d_hyst d_half d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
 .control
 set num_threads=1
 save v(out) v(done) v(vsup) v(inp) v(inn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 20n 225u
+tran 20n 375u
 
 let threshold = 0.5 * v(vsup)[0]
 set threshold = "$&threshold"
 meas tran done_v find v(done) at=55u
-meas tran reference find v(inn) at=100u
-meas tran rise_on find v(inp) when v(out)=$threshold rise=1 from=60u
-meas tran fall_on find v(inp) when v(out)=$threshold fall=1 from=100u
-meas tran rise_off find v(inp) when v(out)=$threshold rise=1 from=145u
-meas tran fall_off find v(inp) when v(out)=$threshold fall=1 from=185u
 
 * A search that never finished leaves an arbitrary code, so the run fails
 if done_v < $threshold
   echo trim: error: the search did not raise done by 55 us
+  quit 1
+end
+
+* triangle tops and bottom from the input itself
+meas tran top_on when v(inp)=0.3195 rise=1 from=60u
+meas tran bottom when v(inp)=0.2805 fall=1 from=$&top_on
+meas tran top_off when v(inp)=0.3195 rise=1 from=$&bottom
+meas tran reference find v(inn) at=$&top_on
+meas tran rise_on find v(inp) when v(out)=$threshold rise=1 from=60u to=$&top_on
+meas tran fall_on find v(inp) when v(out)=$threshold fall=1 from=$&top_on to=$&bottom
+meas tran rise_off find v(inp) when v(out)=$threshold rise=1 from=$&bottom to=$&top_off
+meas tran fall_off find v(inp) when v(out)=$threshold fall=1 from=$&top_off
+
+* A hysteresis-on trip outside the slow part of the ramp would carry the
+* stage's lag, so the run fails. The margin leaves 5 us at 0.1 mV/us for
+* the lag of the fast part to settle (window as in .param window).
+let window = 0.010
+let margin = 0.0005
+let rise_inside = (rise_on gt 0.3 + margin) & (rise_on lt 0.3 + window - margin)
+let fall_inside = (fall_on lt 0.3 - margin) & (fall_on gt 0.3 - window + margin)
+if (rise_inside = 0) | (fall_inside = 0)
+  echo trim: error: a hysteresis-on trip lies outside the slow ramp, rising $&rise_on V, falling $&fall_on V
   quit 1
 end
 let midpoint_on = 500 * (rise_on + fall_on) - 1000 * reference
