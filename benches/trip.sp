@@ -3,13 +3,19 @@
 .include benches/lib/harness.sp
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 bhalf=0 bhyst=0
-.param low=0.285 high=0.315 tramp=60u
+.param centre=0.3 span=0.015 window=0.010 slow=100 fast=2000
+.param tfast={(span-window)/fast} tslow={window/slow} tedge={span/fast}
+.param a1={5u+tedge} a2={a1+tslow} a3={a2+tfast} a4={a3+tedge} a5={a4+tslow} a6={a5+tfast}
 
 vsupply vsup 0 {vdd}
 vinn inn_drive 0 0.3
 
-* a triangle from low to high and back, after 5 us at low
-vinp inp_drive 0 pwl(0 {low} 5u {low} {5u+tramp} {high} {5u+2*tramp} {low})
+* A triangle 15 mV either side of the hysteresis-off trip, after 5 us at its
+* bottom. It crosses the 10 mV on either side of the trip at 0.1 mV/us and the
+* rest at 2 mV/us, because the gain stage's lag adds to the hysteresis in
+* proportion to the rate.
+vinp inp_drive 0 pwl(0 {centre-span} 5u {centre-span} {a1} {centre} {a2} {centre+window}
++ {a3} {centre+span} {a4} {centre} {a5} {centre-window} {a6} {centre-span})
 
 * code bits and hysteresis enable as logic levels
 vcode0 code0 0 {b0*vdd}
@@ -30,11 +36,14 @@ save v(out) v(vsup) v(inp) v(inn)
 
 * With hysteresis off the comparator has one state at every input, so a .dc
 * sweep finds its trip without crossing a fold. The hysteresis-on trips then
-* come from a 30 mV triangle at 0.5 mV/us centred on that trip, which starts
-* well below the falling trip, so the latch state at the start is never in
-* doubt. A latch that has lost its feedback switches at the same point both
-* ways, and that run must fail rather than print zero hysteresis.
-set width = 0.015
+* come from the triangle centred on that trip, which starts well below the
+* falling trip, so the latch state at the start is never in doubt. A latch
+* that has lost its feedback switches at the same point both ways, and that
+* run must fail rather than print zero hysteresis. A trip outside the slow
+* part of the ramp would carry the stage's lag, so that run fails too (window
+* and margin as in .param window).
+set window = 0.010
+set margin = 0.0005
 set least_mv = 0.2
 
 * code zero with the half unit off, then -63 and +63 with the half unit
@@ -64,22 +73,28 @@ foreach code 0 -63 63
     echo trip: error: no hysteresis-off trip between 0.05 and 0.55 V at code $code
     quit 1
   end
-  let low = centre - $width
-  let high = centre + $width
-  alterparam low = $&low
-  alterparam high = $&high
+  alterparam centre = $&centre
+  set centre_v = "$&centre"
 
   * hysteresis-on trips from the triangle
   alterparam bhyst=1
   reset
-  tran 20n 125u
+  tran 20n 225u
   let rise = 0
   let fall = 0
-  meas tran rise find v(inp) when v(out)=$threshold rise=1 from=5u
-  meas tran fall find v(inp) when v(out)=$threshold fall=1 from=65u
-  meas tran reference find v(inn) at=65u
+  let top = $centre_v + $window + $margin
+  meas tran turn when v(inp)=$&top rise=1 from=5u
+  meas tran rise find v(inp) when v(out)=$threshold rise=1 from=5u to=$&turn
+  meas tran fall find v(inp) when v(out)=$threshold fall=1 from=$&turn
+  meas tran reference find v(inn) at=$&turn
   if (rise = 0) | (fall = 0)
     echo trip: error: out does not both rise and fall on the triangle at code $code
+    quit 1
+  end
+  let rise_inside = (rise gt $centre_v + $margin) & (rise lt $centre_v + $window - $margin)
+  let fall_inside = (fall lt $centre_v - $margin) & (fall gt $centre_v - $window + $margin)
+  if (rise_inside = 0) | (fall_inside = 0)
+    echo trip: error: a trip lies outside the slow ramp at code $code, rising $&rise V, falling $&fall V
     quit 1
   end
   let hysteresis = 1000 * (rise - fall)
