@@ -17,53 +17,79 @@ The input stage is the asymmetric PMOS pair on a folded low-voltage current mirr
             trim_search (SystemVerilog: clk, rst_n, start, cmp = out, load, code_in; done)
 ```
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | in | 2 uA reference current into the bias. The input sits at vcg, up to 0.84 V at slow_cold, so the source needs 0.24 V of compliance at 1.08 V |
+| inp, inn | in | comparator inputs near 0.3 V; out rises when inp passes inn by the offset plus half the hysteresis |
+| trim0 to trim5 | in | trim code magnitude, binary weighted |
+| trim6 | in | trim sign: high raises the trip, low lowers it |
+| half | in | half unit, added in the sign's direction |
+| hyst_en | in | static hysteresis enable, low for the search |
+| out | out | decision, drives one sg13g2 standard-cell input |
+
 ## Results
 
-All figures come from one whole run of `signoff run signoff/gorse_trip.toml` on 2026-12-25 at commit 7566390, simulated from the schematic (no layout is drawn yet). The bench column names the bench inside that run. Mismatch rows give the worst of their samples.
+The figures come from one whole run of `signoff run signoff/gorse_trip.toml` on 2026-12-25 at commit 96d99ca. That run simulates the core (input stage and trim DAC) from its drawn and extracted layout, and the bias, gain stage and output buffer from their schematics. The loop and floor benches place the input stage and trim DAC on their own and so run them from the schematic, with the extracted wire loads. Mismatch rows give the worst of their samples. The rows that are not met are listed, with their figures and reasons, in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | function_typical | 0 wrong decisions | 0 | typical | function | met |
 | function | 0 wrong decisions | 0 | all five corners | function | met |
 | startup | 0 wrong decisions | 0 | all five corners | startup | met |
-| offset_trimmed | at most 1 mV | 1.21 mV | fast_hot, 27 C, 1.2 V, sample 15 of 16 | trim | missed (2 of 48) |
-| offset_over_temperature | at most 3 mV | 5.24 mV | typical, sample 15 of 16 | drift | missed (4 of 16) |
-| trim_range_up | at least 16 mV | 23.8 mV | slow_cold | trip | met |
-| trim_range_down | at least 16 mV | 28.3 mV | slow_cold | trip | met |
-| hysteresis | 6 to 16 mV | 6.0 to 16.2 mV | fast_hot to fast_cold | trip | missed at fast_cold |
-| delay | at most 150 ns | 124.0 ns | slow_hot | delay | met |
-| loop_phase_margin | at least 55 deg | 68.3 deg | slow_hot | loop | met |
-| power | at most 48 uW | 43.8 uW | typical | power | met |
-| hysteresis_mismatch (project row) | 6 to 16 mV | 10.3 to 19.6 mV | fast_hot, 27 C, 1.2 V, sample 8 | trim | missed (14 of 48) |
-| delay_stretch | at most 80 ns | 124.0 ns | slow_hot | delay | missed (stretch) |
-| offset_over_temperature_stretch | at most 1.5 mV | 5.24 mV | typical, sample 15 | drift | missed (stretch) |
+| offset_trimmed | at most 1 mV | 0.68 mV | slow_cold, 27 C, 1.2 V, sample 12 of 16 | trim | no value: 2 of 48 runs stop at a Schmitt edge after their hysteresis-on trips |
+| offset_over_temperature | at most 3 mV | 1.97 mV | slow_cold, sample 7 of 16 (code -15) | drift | no value: 1 of 48 runs stops at a Schmitt edge |
+| trim_range_up | at least 16 mV | 18.7 mV | fast_cold | trip | no value at slow_hot (Schmitt edge) |
+| trim_range_down | at least 16 mV | 26.5 mV | slow_cold | trip | no value at slow_hot (Schmitt edge) |
+| hysteresis | 6 to 16 mV | 6.8 to 14.0 mV | fast_cold (code -63) to fast_hot (code +63) | trip | no value at slow_hot, codes -63 and +63 (Schmitt edge) |
+| delay | at most 150 ns | 58.4 ns | slow_hot, code -63 | delay | met |
+| loop_phase_margin | at least 55 deg | 75.2 deg | slow_hot, code -63 | loop | met |
+| power | at most 48 uW | 37.9 uW | typical | power | met |
+| hysteresis_mismatch (project row) | 6 to 16 mV | 9.50 to 11.55 mV | fast_hot to slow_cold, 27 C, 1.2 V | trim | no value: the same 2 of 48 runs |
+| floor_phase_margin (project row) | at least 55 deg | 58.1 deg | slow_hot | floor | no value at slow_cold, code -63, tripped low (operating point fails) |
+| startup_bias (project row) | 0.9 to 1.1 uA | 0.998 to 1.009 uA | all five corners | startup | met |
+| delay_stretch | at most 80 ns | 58.4 ns | slow_hot | delay | met (stretch) |
+| offset_over_temperature_stretch | at most 1.5 mV | 1.97 mV | slow_cold, sample 7 | drift | missed (stretch) |
 
-The model, logic and flow rows are not measured yet, because those parts are not built.
+The drawn core has its own configuration, `signoff run signoff/core.toml` (commit a12b84d): zero DRC errors with the kit's deck, an LVS match, half_unit_ratio 0.493 to 0.524 over the five corners and both sign sides on the extracted core, and the planted layout fault caught by LVS. It ends SIGNOFF PASS.
 
-The rows that are not met are listed, with their figures and reasons, in `signoff/pending`.
+The model, logic and flow rows are not measured yet, because those parts are not built. Every run that gives no value above stops in the simulator at an edge of the gain stage's Schmitt trigger ("timestep too small"), which is the open fault of the present gain stage (doc/design_review.rst, C1).
 
 ## Set-up and use
 
-The project needs the tools of the `chip` machine on the PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Tcl 8.6, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on that machine, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs the tools of the `chip` machine on the PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Tcl 8.6, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command installed on that machine, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
 Two commands do all the set-up and checking on a fresh machine:
 
 ```
-make function     # builds the trim search and runs the function bench at typical
-make test         # measurement and trim search tests; ends "N passed, N failed"
+make function     # builds the trim search and the drawn core, and runs the function bench at typical
+make test         # measurement, rule and trim search tests; ends "N passed, N failed"
 ```
 
-`make signoff` runs `signoff run` whole on each configuration in `signoff/`, and `.ci/run` does everything CI does. `make gmid` regenerates the gm/ID note in `doc/notes/`.
+`.ci/run` does everything CI does: it builds, runs `signoff run` whole on each configuration in `signoff/`, measures the project's layout rules, prints `signoff/pending` and runs the tests. Other targets:
+
+| Target | Does |
+|---|---|
+| `make layout` | draws the core in Magic (build/layout/core.gds) |
+| `make rules` | measures LU.b and the wide-metal spacing rule on the drawn core |
+| `make layout-picture` | doc/core-layout.png |
+| `make signoff` | `signoff run` on each configuration |
+| `make gmid` | doc/notes/gmid.md, gm/ID and VSG of the input and mirror devices |
+| `make optable` | doc/notes/operating-points.md, balance currents, margins and trim step over process and temperature |
+| `make offset-budget` | doc/notes/offset-budget.md, each device's share of the untrimmed offset |
+| `make crossings` | doc/notes/crossings.md, the shortest benches at the crossings of the specification's ranges |
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| bias | circuits/bias.sp | NMOS diode on the 2 uA reference, gate lines vbn, vbp and vcg |
-| input_stage | circuits/input_stage.sp | asymmetric pair on the folded low-voltage mirror, with a series limiter on M2 and a regulated floor on vr |
-| trim_dac | circuits/trim_dac.sp | 6 bits plus sign and a half unit, binary sinks that are steered, never switched off |
-| core | circuits/core.sp | input_stage plus trim_dac, joining vrd and vrg |
-| gain_stage | circuits/gain_stage.sp | 2:1 diode loads with cross-coupled parts, a slice that hyst_en moves between cross and diode connection, output stage |
+| bias | circuits/bias.sp | reference stack (Mcg units over the reference diode) on the 2 uA reference, gate lines vbn, vbp and vcg |
+| input_stage | circuits/input_stage.sp | asymmetric pair on the folded low-voltage mirror, with a series limiter on M2 and a current-comparing floor on vr |
+| trim_dac | circuits/trim_dac.sp | 6 bits plus sign and a half unit of PMOS source fingers (1/51 uA each), steered to ia or v1, never switched off |
+| core | circuits/core.sp, layout/core.tcl | input_stage plus trim_dac; the drawn and extracted cell |
+| gain_stage | circuits/gain_stage.sp | ratioed loads on one gate line that switches join to the winning node, hysteresis slices enabled by the decision, output stage |
 | outbuf | circuits/outbuf.sp | inverter into an `sg13g2_buf_1` input |
 | gorse_trip | circuits/gorse_trip.sp | top level, with the n-well estimate on v1 |
 | trim_search | rtl/trim_search.sv | successive-approximation search, run in ngspice through d_cosim and Verilator |
@@ -85,4 +111,4 @@ make test         # measurement and trim search tests; ends "N passed, N failed"
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`. Each design failure met so far has a note in `doc/notes/`, with its cause and fix.
+The design review tables are in `doc/design_review.rst`. The analyses behind the sizes are in `doc/notes/` (gain_stage-latch.md, trim_dac-tracking.md, input_stage-floor-first-cut.md, core-layout.md among them), and each design failure met so far has a note there too, with its cause and fix. doc/core-layout.png shows the drawn core (`make layout-picture`).

@@ -116,8 +116,12 @@ There, code -63 starved the latch at the fast corners, because that DAC's full s
 
 The measured hysteresis spread (sigma 0.5 mV) is close to the predicted 0.42 mV. The midpoint shift has a sigma near the predicted 0.21 mV, but with the first trim DAC its mean moved with process: a static dc sweep on and off (scratch deck, 27 C, 1.2 V, code zero, no mismatch) gave -0.02 mV at tt, -0.19 mV at ss and +0.15 mV at ff, the same means as the trim bench. The 0.175 um slice finger beside 0.15 um load fingers is the likely cause, since a narrow-width effect differs by process. The shift therefore misses its 0.3 mV budget: 0.43 mV worst with the first trim DAC and 0.71 mV with the PMOS trim DAC, where the slow_cold mean is -0.21 mV and its worst sample (14) also gives the worst trimmed offset (0.91 mV).
 
+## Hysteresis off, hot
+
+With hysteresis off the stage still has a small dead band when hot: 0.35 mV at code zero, 0.76 mV at code -63 and 0.22 mV at code +63 at fast_hot, and at most 0.07 mV at ff, 27 C and 1.2 V (dc sweeps up and then down, no mismatch, scratch decks, schematic). The conducting select switch passes 5 to 6.5 nA, most likely gate current of its thin oxide at 125 C, into the node it joins, and the Schmitt trigger still drives the switches with hysteresis off, so that current follows the decision. The search runs at 27 C, where the band is under 0.1 mV. A hysteresis-off trip taken hot must be the mean of an up and a down sweep.
+
 ## Open items
 
-- At slow_cold and fast_cold the trip and delay benches stop with a failed operating point with the PMOS trim DAC. A transient operating point at slow_cold also found the core in a second state (v1 0.58 V, vr 0.81 V, h 1.02 V, ib 0.20 V at inp 0.32 V, scratch deck) that the first circuit's gain stage never led the simulator to.
-- One trim sample in 16 at typical and at slow_cold stops in the simulator at a Schmitt edge, at the slow rising trip of the first triangle.
-- Midpoint shift over mismatch: 0.71 mV worst against 0.3 mV. The next step is slices made of the same 0.15 um fingers as the loads, with the second-order term taken up by one extra finger on xload_a, followed by larger slices.
+- The dc-sweep failures at slow_cold and fast_cold are gone since the trip and delay benches find the hysteresis-off trip with a .dc sweep and read the hysteresis-on trips from a transient (whole sign-off run at commit 96d99ca: delay 27.3 to 58.4 ns at all five corners and three codes). The second core state met at slow_cold came from the bias, which was fixed (bias-dead-state note).
+- Runs stop in the simulator at a Schmitt edge (gain_stage-schmitt-timestep note).
+- Midpoint shift over mismatch: 0.66 mV worst against 0.3 mV (slow_cold, same run). The next step is slices made of the same 0.15 um fingers as the loads, with the second-order term taken up by one extra finger on xload_a, followed by larger slices.
