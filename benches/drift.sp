@@ -46,7 +46,10 @@ save v(out) v(done) v(inp) v(inn) v(xdut.vbn) v(code0) v(code1) v(code2) v(code3
 
 * search at 27 C and 1.2 V
 option temp=27
-tran 20n 110u
+* Steps of at most 5 ns: with ngspice's own limit of 20 ns, the simulator
+* stops at a Schmitt edge of the gain stage in some runs
+* (gain_stage-schmitt-timestep note).
+tran 20n 110u 0 5n
 set threshold = 0.6
 meas tran done_v find v(done) at=59.9u
 meas tran rise_v find v(inp) when v(out)=$threshold rise=1 from=70u
@@ -86,7 +89,7 @@ foreach temperature -40 125
     alterparam supply=$level
     reset
     option temp=$temperature
-    tran 20n 60u
+    tran 20n 60u 0 5n
     let half_level = 0.5 * $level
     set threshold = "$&half_level"
     meas tran loaded_v find v(done) at=14.9u

@@ -78,6 +78,13 @@ xcore_sum xdac.sum 0 cparasitic c=22.5f
 xcore_ug xdac.ug 0 cparasitic c=239.7f
 xcore_ufeed xdac.ufeed 0 cparasitic c=2f
 
+* A start in the tripped-low state for every operating point. Without it the
+* operating point at slow_cold, code -63, tripped low does not converge: the
+* iterations reach NaN in the kit's MOS model (gain_stage-schmitt-timestep
+* note). At 300 mV of overdrive each state has one operating point, and the
+* tripped-high states give the same values with and without this start.
+.nodeset v(outg)=0 v(xgain.win_a)=0 v(xgain.win_b)=1.2 v(out)=0
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -49,7 +49,10 @@ aout [d_done d_hyst d_half d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
 .control
 set num_threads=1
 save v(out) v(done) v(vsup) v(inp) v(inn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 20n 375u
+* Steps of at most 5 ns: with ngspice's own limit of 20 ns, the simulator
+* stops at a Schmitt edge of the gain stage in some runs
+* (gain_stage-schmitt-timestep note).
+tran 20n 375u 0 5n
 
 let threshold = 0.5 * v(vsup)[0]
 set threshold = "$&threshold"

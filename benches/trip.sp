@@ -79,7 +79,10 @@ foreach code 0 -63 63
   * hysteresis-on trips from the triangle
   alterparam bhyst=1
   reset
-  tran 20n 225u
+  * Steps of at most 5 ns: with ngspice's own limit of 20 ns, the simulator
+  * stops at a Schmitt edge of the gain stage in some runs
+  * (gain_stage-schmitt-timestep note).
+  tran 20n 225u 0 5n
   let rise = 0
   let fall = 0
   let top = $centre_v + $window + $margin
