@@ -12,9 +12,10 @@ by scratch decks on the schematic (C1 to C8). Each table keeps the
 finding, what was done about it and the run that covers it.
 
 Unless a row says otherwise, a figure named "sign-off run" comes from the
-whole ``signoff run signoff/gorse_trip.toml`` at commit 96d99ca, which
+whole ``signoff run signoff/gorse_trip.toml`` at commit 051fccc, which
 simulates the drawn core from its extracted layout and the bias, gain
-stage and output buffer from their schematics.
+stage and output buffer from their schematics. In that run the trim, trip
+and drift benches cap the time step at 5 ns (C1).
 
 Review of the plan
 ------------------
@@ -114,7 +115,7 @@ Review of the plan
      - medium
      - The hysteresis is set by slices of the loads' own fingers (see
        R10). The project row hysteresis_mismatch reads the hysteresis of
-       every trim sample: 9.50 to 11.55 mV over 48 samples (sign-off run), with 2 runs stopped at a Schmitt edge (C1).
+       every trim sample: 9.50 to 11.55 mV over 48 samples (sign-off run).
      - row hysteresis_mismatch (trim bench)
    * - 11
      - A search at each power-up, at whatever temperature, replaces the
@@ -157,7 +158,7 @@ Review of the first circuit
        source, 1/51 of a 1 uA feeder (doc/notes/trim_dac-tracking.md).
        The step follows 1/(gm/ID of M4) within 0.7% at -40 and 125 C for
        tt, ss and ff, except -2.0% at ff and 125 C (operating-point
-       table, schematic). offset_over_temperature: at most 1.97 mV over the 47 runs that finished (slow_cold, sample 7, code -15; sign-off run).
+       table, schematic). offset_over_temperature: at most 1.97 mV over 47 runs (slow_cold, sample 7, code -15, sign-off run). The run of typical sample 8 stops at a Schmitt edge (C1).
      - offset_over_temperature at tt, ss and ff; ``make optable``
    * - R10
      - The latch's trips followed a load leaving saturation, so the
@@ -167,8 +168,8 @@ Review of the first circuit
      - The gain stage was redesigned from a written analysis
        (doc/notes/gain_stage-latch.md): every trip is a ratio of load
        fingers at equal gate and drain voltages, so the falling side is
-       saturated at the trip by construction. Hysteresis 6.8 to 14.0 mV at codes 0, -63 and +63 at four corners, with slow_hot stopped at a Schmitt edge after code zero (13.2 mV) (sign-off run);
-       hysteresis_mismatch 9.50 to 11.55 mV over 48 samples (sign-off run), with 2 runs stopped at a Schmitt edge (C1); midpoint shift up to 0.66 mV over 48 samples (slow_cold, sign-off run), against a 0.3 mV budget, and open (C3).
+       saturated at the trip by construction. Hysteresis 6.8 to 14.8 mV at codes 0, -63 and +63 at five corners (sign-off run);
+       hysteresis_mismatch 9.50 to 11.55 mV over 48 samples (sign-off run); midpoint shift up to 0.66 mV over 48 samples (slow_cold, sign-off run), against a 0.3 mV budget, and open (C3).
      - hysteresis at five corners and three codes; hysteresis_mismatch
        and offset_trimmed over 48 samples
    * - R11
@@ -182,7 +183,7 @@ Review of the first circuit
      - medium
      - The floor bench opens vr in both tripped states at codes 0, -63
        and +63 and reads its return ratio. Project row
-       floor_phase_margin: 58.1 to 71.1 deg at four corners, with the operating point at slow_cold, code -63, tripped low failing (sign-off run).
+       floor_phase_margin: 58.1 to 71.1 deg at five corners (sign-off run), with every operating point started in the tripped-low state (doc/notes/floor-operating-point.md).
      - floor_phase_margin at five corners
    * - R13
      - Power margin was thin in the tripped state.
@@ -310,7 +311,17 @@ sign-off run at commit 1bcc042.
        rising trip; 4 of 48 trim runs; the trip bench at fast_cold and
        at two crossings; the drift bench at typical, sample 12.
      - high
-     - Open. Options of the simulator (integration method, tolerances, gmin, series resistance) and longer Schmitt devices were tried on scratch copies and moved the stops without removing them. The rows that these runs feed give no value and are listed in signoff/pending.
+     - Partly mended. The runs that stop end with every node NaN, so an
+       iterate reaches a bias where the kit's MOS model returns NaN; the
+       device is not isolated. Options of the simulator, 20 fF on the
+       trigger's internal nodes and a select driven by current
+       comparators did not remove the stops on a scratch deck (80 runs
+       each). Steps of at most 5 ns removed them in all 21 stopping runs
+       (doc/notes/gain_stage-schmitt-timestep.md). The trim, trip and
+       drift benches now cap the step at 5 ns, which takes each run about
+       2.8 times as long. In the sign-off run every trim and trip run
+       finished. The drift run of typical sample 8 still stops, so
+       offset_over_temperature stays in signoff/pending.
      - every trim and drift sample and the trip bench at every corner
        and crossing
    * - C2

@@ -103,6 +103,8 @@ check_error drift_garbled {measure::drift_phases [drift_log garbled]} "*unparsed
 check_error drift_missing {measure::drift_worst [measure::drift_phases [drift_log missing]] {27 1.2} $held} "*gave no offset*"
 check_error drift_not_loaded {measure::drift_worst [measure::drift_phases [drift_log not_loaded]] {27 1.2} $held} "*did not load*"
 check_error drift_ngspice_error {measure::drift_phases "phase 27 1.2 done 1.2\nError: no such vector out"} "*ngspice reported*"
+check_error drift_stopped {measure::drift_phases "phase 27 1.2 done 1.2\n Reference value :  4.9e-05doAnalyses: TRAN:  Timestep too small; time = 5.02613e-05\nphase 125 1.32 offset -0.08"} "*ngspice reported*"
+check_error drift_aborted {measure::drift_phases "phase 27 1.2 done 1.2\ntran simulation(s) aborted\nphase 125 1.32 offset -0.08"} "*ngspice reported*"
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -183,11 +183,12 @@ proc measure::phase_margin {frequencies gains} {
 
 # Reads the "phase TEMPERATURE SUPPLY KIND VALUE" lines of a drift run log.
 # Returns a dict keyed by "TEMPERATURE SUPPLY", each a dict of kind to value.
-# Fails on an ngspice error line or a phase line whose value is not a number.
+# Fails on an ngspice error line, a transient that stopped before its end, or
+# a phase line whose value is not a number.
 proc measure::drift_phases {text} {
     set phases {}
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|no such vector|simulation interrupted} $line]} {
+        if {[regexp -nocase {^\s*error|no such vector|simulation interrupted|timestep too small|simulation\(s\) aborted} $line]} {
             error "measure: ngspice reported '$line'"
         }
         if {[string match "phase *" $line]} {

@@ -24,11 +24,11 @@ A scratch deck (not a product bench) runs the whole comparator with hysteresis o
 | steps of at most 10 ns | 4 of the 21 runs that stop without it |
 | steps of at most 7 ns | 2 of those 21 |
 | steps of at most 5 ns | 0 of those 21 |
-| steps of at most 3 ns | 0 of those 21; and over all 80 seeds and corners, 0 of the 44 runs that finished before that run was ended (all of fast_cold and slow_cold, 12 of fast_hot) |
+| steps of at most 3 ns | 0 of those 21, and 0 of the 44 runs of the whole sweep that finished before the sweep was ended (all of fast_cold and slow_cold, 12 of fast_hot) |
 
-Earlier copies, on fast_cold with 10 or 20 seeds: abstol 1e-10 stopped 8 of 20, maxord 1 3 of 20, trtol 1 4 of 20, method trap 11 of 20, supply resistance 1 mohm instead of 2 ohm 4 of 20, and a copy with the six Schmitt devices and the select inverter at 0.5 um length still stopped in the trip bench's +63 sweep at slow_mos_fast_passives. On single stopping runs, vntol 2e-6 to 1e-5, abstol 1e-9, chgtol 1e-20, pivtol, pivrel and the KLU solver each moved which runs stop, without removing the stops.
+Earlier copies ran on fast_cold with 10 or 20 seeds. abstol 1e-10 stopped 8 of 20, maxord 1 3 of 20, trtol 1 4 of 20, method trap 11 of 20, supply resistance 1 mohm instead of 2 ohm 4 of 20, and a copy with the six Schmitt devices and the select inverter at 0.5 um length still stopped in the trip bench's +63 sweep at slow_mos_fast_passives. On single stopping runs, vntol 2e-6 to 1e-5, abstol 1e-9, chgtol 1e-20, pivtol, pivrel and the KLU solver each moved which runs stop, without removing the stops.
 
-A second transient inside the deck after a stop was tried on the trim bench: the second run finishes, but the log keeps the first run's "timestep too small", so signoff counts that run as failed. It is not used.
+A second transient inside the deck after a stop was tried on the trim bench. The second run finishes, but the log keeps the first run's "timestep too small", so signoff counts that run as failed. It is not used.
 
 ## Fix
-The trim, trip and drift benches, whose stops left rows without a value, cap the time step at 5 ns (`tran 20n ... 0 5n`). The cost is time: one trim run at slow_cold takes 248 s instead of 88 s (3 ns takes 403 s). The function, startup, power and delay benches keep ngspice's own limit; none of their runs has stopped in a whole sign-off run. The cause in the model is not isolated, so a run that stops even at 5 ns stays possible and is failed as before.
+The trim, trip and drift benches, whose stops left rows without a value, cap the time step at 5 ns (`tran 20n ... 0 5n`). The cost is time. One trim run at slow_cold takes 248 s instead of 88 s (3 ns takes 403 s). The function, startup, power and delay benches keep ngspice's own limit; none of their runs has stopped in a whole sign-off run. The cause in the model is not isolated, so a run that stops even at 5 ns stays possible and is failed as before.
