@@ -31,4 +31,4 @@ Earlier copies ran on fast_cold with 10 or 20 seeds. abstol 1e-10 stopped 8 of 2
 A second transient inside the deck after a stop was tried on the trim bench. The second run finishes, but the log keeps the first run's "timestep too small", so signoff counts that run as failed. It is not used.
 
 ## Fix
-The trim, trip and drift benches, whose stops left rows without a value, cap the time step at 5 ns (`tran 20n ... 0 5n`). The cost is time. One trim run at slow_cold takes 248 s instead of 88 s (3 ns takes 403 s). The function, startup, power and delay benches keep ngspice's own limit; none of their runs has stopped in a whole sign-off run. The cause in the model is not isolated, so a run that stops even at 5 ns stays possible and is failed as before.
+The trim, trip and drift benches, whose stops left rows without a value, cap the time step at 5 ns (`tran 20n ... 0 5n`). The cost is time. One trim run at slow_cold takes 248 s instead of 88 s (3 ns takes 403 s). The function, startup, power and delay benches keep ngspice's own limit; none of their runs has stopped in a whole sign-off run. The cause in the model is not isolated, so a run that stops even at 5 ns stays possible and is failed as before. In the whole sign-off run at commit 051fccc every trim and trip run finished, and the drift run of typical sample 8 stopped at 50.3 us of its 125 C, 1.32 V phase.
