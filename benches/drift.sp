@@ -46,10 +46,11 @@ save v(out) v(done) v(inp) v(inn) v(xdut.vbn) v(code0) v(code1) v(code2) v(code3
 
 * search at 27 C and 1.2 V
 option temp=27
-* Steps of at most 5 ns: with ngspice's own limit of 20 ns, the simulator
-* stops at a Schmitt edge of the gain stage in some runs
+* Steps of at most 3 ns: with ngspice's own limit of 20 ns, the simulator
+* stops at a Schmitt edge of the gain stage in some runs, and at 5 ns one
+* drift run (typical, sample 8) still stopped in its 125 C, 1.32 V phase
 * (gain_stage-schmitt-timestep note).
-tran 20n 110u 0 5n
+tran 20n 110u 0 3n
 set threshold = 0.6
 meas tran done_v find v(done) at=59.9u
 meas tran rise_v find v(inp) when v(out)=$threshold rise=1 from=70u
@@ -89,7 +90,7 @@ foreach temperature -40 125
     alterparam supply=$level
     reset
     option temp=$temperature
-    tran 20n 60u 0 5n
+    tran 20n 60u 0 3n
     let half_level = 0.5 * $level
     set threshold = "$&half_level"
     meas tran loaded_v find v(done) at=14.9u

@@ -57,6 +57,12 @@ xgain vdd_decision 0 ia ib vbn hyst_en outg gain_stage
 xout vdd_decision 0 outg out outbuf
 xload load out vdd_decision 0 sg13g2_buf_1
 
+* The sweep's first point, inp 250 mV below inn, has out low. Started there,
+* it converges at slow_mos_fast_passives too, where gmin and source stepping
+* both failed (loop-operating-point note). Hysteresis is off, so the state
+* at that point is the only one and the figures do not move.
+.nodeset v(outg)=0 v(out)=0
+
 * Both injections go in at vrd and the voltage probe lifts vrg, so the
 * return ratios are read as -v(vrd)/v(vrg) and from i(vprobe).
 vprobe vrg vrd dc 0 ac 0
