@@ -8,7 +8,7 @@ from a second reading). The first whole circuit was reviewed with its
 netlists, its benches and a whole sign-off run on the schematic, with
 operating points and dc sweeps at the corners (R9 to R19). The parts that
 changed after that were read again, with cases worked by hand and checked
-by scratch decks on the schematic (C1 to C8). Each table keeps the
+by scratch decks on the schematic (C1 to C10). Each table keeps the
 finding, what was done about it and the run that covers it.
 
 Unless a row says otherwise, a figure named "sign-off run" comes from the
@@ -320,8 +320,9 @@ sign-off run at commit 1bcc042.
        (doc/notes/gain_stage-schmitt-timestep.md). The trim, trip and
        drift benches now cap the step at 5 ns, which takes each run about
        2.8 times as long. In the sign-off run every trim and trip run
-       finished. The drift run of typical sample 8 still stops, so
-       offset_over_temperature stays in signoff/pending.
+       finished, and the drift run of typical sample 8 stopped at 5 ns.
+       That run finished from its own deck at 4 ns and at 3 ns, so the
+       drift bench now caps the step at 3 ns.
      - every trim and drift sample and the trip bench at every corner
        and crossing
    * - C2
@@ -340,7 +341,17 @@ sign-off run at commit 1bcc042.
        (sign-off run at 1bcc042), more than twice its 0.3 mV budget,
        with a mean that moves with process.
      - medium
-     - Open. Slices made of the loads' own 0.15 um fingers, with the second-order term taken up elsewhere, are the next step, checked first without mismatch at tt, ss and ff. Listed in signoff/pending under offset_trimmed.
+     - Out of reach with this latch, after three slice changes
+       (doc/notes/gain_stage-midpoint-shift.md). Slices of the loads' own
+       0.15 um fingers take the process out of the mean but keep a sigma
+       of 0.18 mV (static dc sweeps, ss, 16 seeds). Slices of 16 times
+       the area at 16 and 24 um cut the sigma to 0.064 mV but moved the
+       mean to +0.57 mV and the hysteresis to 16.4 mV (trim bench,
+       slow_cold, 16 samples). The sigma follows the square root of the
+       area of every load and slice, and the budget needs about three
+       times the present area, beyond the gain stage's node capacitance.
+       The present slices stay, and midpoint_shift stays in
+       signoff/pending with 0.66 mV. offset_trimmed is met with it.
      - midpoint_shift_mv per trim sample; offset_trimmed
    * - C4
      - The drift row passed on 16 samples, but for the largest codes the
@@ -384,3 +395,23 @@ sign-off run at commit 1bcc042.
        signoff/pending, the README and this table were brought to the
        present circuit.
      - reading
+   * - C9
+     - Neither circuit fault was caught once the core was drawn.
+       sign_steering_swapped patched the schematic DAC, which the trip
+       bench no longer simulates, and with slice_enable_swapped the trip
+       bench stopped on its slow-ramp check, giving no value instead of
+       a failing one (sign-off run).
+     - medium
+     - The steering fault is planted in the drawing script and rebuilds
+       the layout. The trip bench runs its triangle again with the slow
+       parts starting 10 mV before the hysteresis-off trip when a trip
+       lies outside them, and prints the hysteresis as read
+       (doc/notes/planted-faults-extracted-core.md).
+     - the faults of signoff/gorse_trip.toml
+   * - C10
+     - The loop bench found no operating point at slow_mos_fast_passives
+       (make crossings).
+     - low
+     - The bench starts its sweep with out low, the one state at its
+       first point (doc/notes/loop-operating-point.md).
+     - ``make crossings``

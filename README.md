@@ -55,7 +55,7 @@ The figures come from one whole run of `signoff run signoff/gorse_trip.toml` on 
 
 The drawn core has its own configuration, `signoff run signoff/core.toml` (commit a12b84d): zero DRC errors with the kit's deck, an LVS match, half_unit_ratio 0.493 to 0.524 over the five corners and both sign sides on the extracted core, and the planted layout fault caught by LVS. It ends SIGNOFF PASS.
 
-The model, logic and flow rows are not measured yet, because those parts are not built. The trim, trip and drift benches cap ngspice's time step at 5 ns, because with its own limit of 20 ns the simulator stopped at edges of the gain stage's Schmitt trigger ("timestep too small"). One drift run still stops there, so offset_over_temperature gives no value (doc/design_review.rst, C1). The hysteresis-on midpoint sits up to 0.66 mV from the hysteresis-off trip, against a budget of 0.3 mV (C3).
+The model, logic and flow rows are not measured yet, because those parts are not built. The trim and trip benches cap ngspice's time step at 5 ns and the drift bench at 3 ns, because with its own limit of 20 ns the simulator stopped at edges of the gain stage's Schmitt trigger ("timestep too small", doc/design_review.rst, C1). The hysteresis-on midpoint sits up to 0.66 mV from the hysteresis-off trip, against a budget of 0.3 mV that three slice changes showed out of reach with this latch (C3). `make crossings` met every row it reads at the four crossings of the specification's ranges (doc/notes/crossings.md).
 
 ## Set-up and use
 

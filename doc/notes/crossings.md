@@ -40,29 +40,29 @@ Not a sign-off. Extracted netlists; runs in build/crossings/half_unit/spec
 
 ## loop (input stage, mirror loop)
 
-`signoff sim benches/crossings/crossings.toml loop`, exit status 1.
+`signoff sim benches/crossings/crossings.toml loop`, exit status 0.
 
 ```
 loop slow_cold_high: trip=0.27375..0.31975, balance_code0_mv=0.6371, balance_minus63_mv=-26.249, balance_plus63_mv=19.747, dc_gain_code0_db=54.23, phase_margin_deg=74.76..78.03, phase_margin_code0_deg=75.92, ugf_code0_mhz=10.856, dc_gain_minus63_db=51.23, phase_margin_minus63_deg=74.76, ugf_minus63_mhz=8.8399, dc_gain_plus63_db=54.77, phase_margin_plus63_deg=78.03, ugf_plus63_mhz=10.764
 loop fast_hot_low: trip=0.25989..0.32735, balance_code0_mv=-0.3236, balance_minus63_mv=-40.108, balance_plus63_mv=27.349, dc_gain_code0_db=43.64, phase_margin_deg=77.07..79.65, phase_margin_code0_deg=77.58, ugf_code0_mhz=7.5441, dc_gain_minus63_db=37.2, phase_margin_minus63_deg=77.07, ugf_minus63_mhz=5.9892, dc_gain_plus63_db=44.81, phase_margin_plus63_deg=79.65, ugf_plus63_mhz=7.553
 loop fast_mos_slow_passives: trip=0.26078..0.32739, balance_code0_mv=-0.0724, balance_minus63_mv=-39.22, balance_plus63_mv=27.388, dc_gain_code0_db=39.64, phase_margin_deg=77.05..79.46, phase_margin_code0_deg=77.24, ugf_code0_mhz=7.5151, dc_gain_minus63_db=34.18, phase_margin_minus63_deg=77.05, ugf_minus63_mhz=5.9971, dc_gain_plus63_db=40.66, phase_margin_plus63_deg=79.46, ugf_plus63_mhz=7.5312
-loop slow_mos_fast_passives: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/loop/spec/loop/slow_mos_fast_passives/run.log
-row loop_phase_margin, not measured: 1 of 4 runs gave no value: at slow_mos_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/loop/spec/loop/slow_mos_fast_passives/run.log
+loop slow_mos_fast_passives: trip=0.27425..0.31965, balance_code0_mv=0.6424, balance_minus63_mv=-25.751, balance_plus63_mv=19.65, dc_gain_code0_db=53.36, phase_margin_deg=75.69..78.19, phase_margin_code0_deg=76.24, ugf_code0_mhz=10.97, dc_gain_minus63_db=50.47, phase_margin_minus63_deg=75.69, ugf_minus63_mhz=9.0389, dc_gain_plus63_db=53.87, phase_margin_plus63_deg=78.19, ugf_plus63_mhz=10.769
+row loop_phase_margin, met on the schematic: 74.76 deg (at least 55) at slow_cold_high; 12 values from 74.76 to 79.65
 Not a sign-off. Schematic of sg13g2_buf_1, bias, gain_stage, outbuf; runs in build/crossings/loop/spec
 ```
 
 ## trip (gain stage hysteresis and trim range)
 
-`signoff sim benches/crossings/crossings.toml trip`, exit status 1.
+`signoff sim benches/crossings/crossings.toml trip`, exit status 0.
 
 ```
-trip slow_cold_high: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.66941e-05, timestep = 2.5e-20: trouble with node "vdd", tran simulation(s) aborted; see build/crossings/trip/spec/trip/slow_cold_high/run.log
+trip slow_cold_high: centre=0.27375..0.31975, turn=0.00011275, rise=0.27728..0.32463, fall=0.2699..0.3144, reference=0.3, hysteresis_mv=7.3785..10.232, midpoint_zero_mv=0.5847, range_up_mv=18.926, range_down_mv=26.997
 trip fast_hot_low: centre=0.2598..0.32726, turn=0.00011275, rise=0.26504..0.33423, fall=0.25483..0.32063, reference=0.3..0.3, hysteresis_mv=10.219..13.594, midpoint_zero_mv=0.01535, range_up_mv=27.415, range_down_mv=40.08
-trip fast_mos_slow_passives: centre=0.26076..0.32727, turn=0.00011275, rise=0.26597..0.3343, fall=0.25462..0.32033, reference=0.3..0.3, hysteresis_mv=11.351..13.97, midpoint_zero_mv=0.00405, range_up_mv=27.315, range_down_mv=39.709
-trip slow_mos_fast_passives: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.67835e-05, timestep = 2.5e-20: trouble with node "vdd", tran simulation(s) aborted; see build/crossings/trip/spec/trip/slow_mos_fast_passives/run.log
-row trim_range_up, not measured: 2 of 4 runs gave no value: at slow_cold_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.66941e-05, timestep = 2.5e-20: trouble with node "vdd", tran simulation(s) aborted; see build/crossings/trip/spec/trip/slow_cold_high/run.log
-row trim_range_down, not measured: 2 of 4 runs gave no value: at slow_cold_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.66941e-05, timestep = 2.5e-20: trouble with node "vdd", tran simulation(s) aborted; see build/crossings/trip/spec/trip/slow_cold_high/run.log
-row hysteresis, not measured: 2 of 4 runs gave no value: at slow_cold_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.66941e-05, timestep = 2.5e-20: trouble with node "vdd", tran simulation(s) aborted; see build/crossings/trip/spec/trip/slow_cold_high/run.log
+trip fast_mos_slow_passives: centre=0.26076..0.32727, turn=0.00011275, rise=0.26597..0.3343, fall=0.25462..0.32033, reference=0.3..0.3, hysteresis_mv=11.351..13.97, midpoint_zero_mv=0.004, range_up_mv=27.315, range_down_mv=39.709
+trip slow_mos_fast_passives: centre=0.27425..0.31975, turn=0.00011275, rise=0.27774..0.32455, fall=0.27036..0.31433, reference=0.3, hysteresis_mv=7.378..10.216, midpoint_zero_mv=0.5909, range_up_mv=18.847, range_down_mv=26.544
+row trim_range_up, met on the schematic: 18.847 mV (at least 16) at slow_mos_fast_passives; 4 values from 18.847 to 27.415
+row trim_range_down, met on the schematic: 26.5435 mV (at least 16) at slow_mos_fast_passives; 4 values from 26.544 to 40.08
+row hysteresis, met on the schematic: 7.378 mV (at least 6, at most 16) at slow_mos_fast_passives; 12 values from 7.378 to 13.97
 Not a sign-off. Schematic of sg13g2_buf_1, bias, gain_stage, outbuf; runs in build/crossings/trip/spec
 ```
 
