@@ -158,7 +158,7 @@ Review of the first circuit
        source, 1/51 of a 1 uA feeder (doc/notes/trim_dac-tracking.md).
        The step follows 1/(gm/ID of M4) within 0.7% at -40 and 125 C for
        tt, ss and ff, except -2.0% at ff and 125 C (operating-point
-       table, schematic). offset_over_temperature: at most 1.97 mV over 47 runs (slow_cold, sample 7, code -15, sign-off run). The run of typical sample 8 stops at a Schmitt edge (C1).
+       table, schematic). offset_over_temperature: at most 1.97 mV over 48 runs (slow_cold, sample 7, code -15, CI run of commit 913462b, drift bench at 3 ns steps, C1).
      - offset_over_temperature at tt, ss and ff; ``make optable``
    * - R10
      - The latch's trips followed a load leaving saturation, so the
@@ -322,7 +322,9 @@ sign-off run at commit 1bcc042.
        2.8 times as long. In the sign-off run every trim and trip run
        finished, and the drift run of typical sample 8 stopped at 5 ns.
        That run finished from its own deck at 4 ns and at 3 ns, so the
-       drift bench now caps the step at 3 ns.
+       drift bench now caps the step at 3 ns. In the CI run of commit
+       913462b all 48 drift runs finished, and offset_over_temperature
+       was met with at most 1.97 mV (slow_cold, sample 7).
      - every trim and drift sample and the trip bench at every corner
        and crossing
    * - C2

@@ -32,7 +32,7 @@ The input stage is the asymmetric PMOS pair on a folded low-voltage current mirr
 
 ## Results
 
-The figures come from one whole run of `signoff run signoff/gorse_trip.toml` on 2026-12-25 at commit 051fccc. That run simulates the core (input stage and trim DAC) from its drawn and extracted layout, and the bias, gain stage and output buffer from their schematics. The loop and floor benches place the input stage and trim DAC on their own and so run them from the schematic, with the extracted wire loads. Mismatch rows give the worst of their samples. The rows that are not met are listed, with their figures and reasons, in `signoff/pending`.
+The figures come from the whole run of `signoff run signoff/gorse_trip.toml` inside the CI run of commit 913462b (`.ci/run` on a clean clone, 2026-12-26). That run simulates the core (input stage and trim DAC) from its drawn and extracted layout, and the bias, gain stage and output buffer from their schematics. The loop and floor benches place the input stage and trim DAC on their own and so run them from the schematic, with the extracted wire loads. Mismatch rows give the worst of their samples. The rows that are not met are listed, with their figures and reasons, in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures come from one whole run of `signoff run signoff/gorse_trip.toml` on 
 | function | 0 wrong decisions | 0 | all five corners | function | met |
 | startup | 0 wrong decisions | 0 | all five corners | startup | met |
 | offset_trimmed | at most 1 mV | 0.68 mV | slow_cold, 27 C, 1.2 V, sample 2 of 16 | trim | met |
-| offset_over_temperature | at most 3 mV | 1.97 mV | slow_cold, sample 7 of 16 (code -15) | drift | no value: the run of typical sample 8 stops at a Schmitt edge in its 125 C, 1.32 V phase, which the drift measurement fails from commit 953ca54 on (CI run at 953ca54) |
+| offset_over_temperature | at most 3 mV | 1.97 mV | slow_cold, sample 7 of 16 (code -15), 125 C, 1.32 V | drift | met |
 | trim_range_up | at least 16 mV | 18.7 mV | fast_cold | trip | met |
 | trim_range_down | at least 16 mV | 26.5 mV | slow_cold | trip | met |
 | hysteresis | 6 to 16 mV | 6.8 to 14.8 mV | fast_cold (code -63) to slow_hot (code +63) | trip | met |
@@ -51,7 +51,7 @@ The figures come from one whole run of `signoff run signoff/gorse_trip.toml` on 
 | floor_phase_margin (project row) | at least 55 deg | 58.1 deg | slow_hot | floor | met |
 | startup_bias (project row) | 0.9 to 1.1 uA | 0.998 to 1.009 uA | all five corners | startup | met |
 | delay_stretch | at most 80 ns | 58.4 ns | slow_hot | delay | met (stretch) |
-| offset_over_temperature_stretch | at most 1.5 mV | 1.97 mV | slow_cold, sample 7 | drift | missed (stretch), no value from 953ca54 on, as above |
+| offset_over_temperature_stretch | at most 1.5 mV | 1.97 mV | slow_cold, sample 7 | drift | missed (stretch), 4 of 48 samples over |
 
 The drawn core has its own configuration, `signoff run signoff/core.toml` (commit a12b84d): zero DRC errors with the kit's deck, an LVS match, half_unit_ratio 0.493 to 0.524 over the five corners and both sign sides on the extracted core, and the planted layout fault caught by LVS. It ends SIGNOFF PASS.
 

@@ -34,4 +34,4 @@ A second transient inside the deck after a stop was tried on the trim bench. The
 The trim, trip and drift benches, whose stops left rows without a value, cap the time step at 5 ns (`tran 20n ... 0 5n`). The cost is time. One trim run at slow_cold takes 248 s instead of 88 s (3 ns takes 403 s). The function, startup, power and delay benches keep ngspice's own limit; none of their runs has stopped in a whole sign-off run. The cause in the model is not isolated, so a run that stops even at 5 ns stays possible and is failed as before. In the whole sign-off run at commit 051fccc every trim and trip run finished, and the drift run of typical sample 8 stopped at 50.3 us of its 125 C, 1.32 V phase.
 
 ## The drift bench at 3 ns
-The stopped drift run (typical, sample 8) was run again from its own deck in the CI run at commit 953ca54, with one change each: steps of at most 4 ns, at most 3 ns, and 5 ns with `.option rshunt=1e12`. All three finished, with offsets within 0.0005 mV of each other in every phase (27 C, 1.2 V: -0.068 mV; 125 C, 1.32 V: -0.080 mV). The drift bench now caps the step at 3 ns, the limit with the most runs behind it (0 stops in the 65 scratch runs above and in this one). rshunt was not tried on the scratch deck, so one finishing run is all that stands behind it, and it is not used. The run at 3 ns took 6.7 minutes with eight simulations sharing the machine; the stopped run at 5 ns had taken 5 minutes in CI before it stopped.
+The stopped drift run (typical, sample 8) was run again from its own deck in the CI run at commit 953ca54, with one change each: steps of at most 4 ns, at most 3 ns, and 5 ns with `.option rshunt=1e12`. All three finished, with offsets within 0.0005 mV of each other in every phase (27 C, 1.2 V: -0.068 mV; 125 C, 1.32 V: -0.080 mV). The drift bench now caps the step at 3 ns, the limit with the most runs behind it (0 stops in the 65 scratch runs above and in this one). rshunt was not tried on the scratch deck, so one finishing run is all that stands behind it, and it is not used. The run at 3 ns took 6.7 minutes with eight simulations sharing the machine; the stopped run at 5 ns had taken 5 minutes in CI before it stopped. In the CI run of commit 913462b all 48 drift runs finished at 3 ns; sample 8 of typical gave the same offsets as its own deck above, and the 48 runs took about 60 minutes of that run on eight cores.
