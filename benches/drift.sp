@@ -1,25 +1,29 @@
-* drift: one search at 27 C and 1.2 V, the code reloaded at the supply and temperature extremes
+* drift: one phase, a search at 27 C and 1.2 V or the stored code loaded at an extreme
 .include circuits/gorse_trip.sp
 .include benches/lib/harness.sp
 
 .param supply=1.2 search=1
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
-.param tclk=5u span=0.02 tramp=20u
-.param t1={search*50u+20u} t2={t1+tramp} t3={t2+tramp}
+.param tclk=5u span=0.012 rate=2000
+.param start={0.3-(1-search)*span} t0={search*55u+(1-search)*1u}
+.param t1={search*(t0+span/rate)+(1-search)*2.5u} t2={t1+2*span/rate} t3={t2+2*span/rate}
 
 vsupply vsup 0 {supply}
 vinn inn_drive 0 0.3
 
-* inputs at 0.3 V for the search or the load, then one triangle at 2 mV/us
-* The search raises done at 52.5 us and a load at 12.5 us, so the ramp starts
-* 12.5 us and 2.5 us after them.
-vinp inp_drive 0 pwl(0 0.3 {t1-5u} 0.3 {t1} {0.3-span} {t2} {0.3+span} {t3} {0.3-span})
+* One triangle at 2 mV/us. The search needs both inputs at 0.3 V, and it
+* raises done at 52.5 us, so the triangle starts 2.5 us later. A load raises
+* done at 2.5 us, the first clock edge after reset, and the input waits for it
+* at the bottom of the triangle, below every falling trip. The hysteresis-on
+* trips of a part in the specification lie within 10.5 mV of 0.3 V at every
+* extreme, inside the 12 mV span.
+vinp inp_drive 0 pwl(0 {start} {t0} {start} {t1} {0.3-span} {t2} {0.3+span} {t3} {0.3-span})
 
 * clock and reset with real edges, then a start or a load of the stored code
 vclk clk 0 pulse(0 {supply} {tclk/2} 10n 10n {tclk/2-10n} {tclk})
 vrst rst_n 0 pwl(0 0 2u 0 2.01u {supply})
 vstart start 0 pwl(0 0 8u 0 8.01u {search*supply})
-vload load 0 pwl(0 0 8u 0 8.01u {(1-search)*supply})
+vload load 0 pwl(0 0 2u 0 2.01u {(1-search)*supply})
 vstored0 stored0 0 {b0*supply}
 vstored1 stored1 0 {b1*supply}
 vstored2 stored2 0 {b2*supply}
@@ -42,69 +46,69 @@ aout [d_done d_hyst d_half d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
 
 .control
 set num_threads=1
-save v(out) v(done) v(inp) v(inn) v(xdut.vbn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+save v(out) v(done) v(code_hyst) v(inp) v(inn) v(xdut.vbn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 
-* search at 27 C and 1.2 V
-option temp=27
-* Steps of at most 3 ns: with ngspice's own limit of 20 ns, the simulator
-* stops at a Schmitt edge of the gain stage in some runs, and at 5 ns one
-* drift run (typical, sample 8) still stopped in its 125 C, 1.32 V phase
+* phase, set by benches/drift.tcl
+set temperature = 27
+set level = 1.2
+set search = 1
+
+option temp=$temperature
+let half_level = 0.5 * $level
+set threshold = "$&half_level"
+
+* Steps of at most 5 ns in the search phase and 3 ns at the extremes: with
+* ngspice's own limit, the simulator stops at a Schmitt edge of the gain stage
+* while hysteresis-on trips are read, and at 5 ns one drift run (typical,
+* sample 8) still stopped in its 125 C, 1.32 V phase
 * (gain_stage-schmitt-timestep note).
-tran 20n 110u 0 3n
-set threshold = 0.6
-meas tran done_v find v(done) at=59.9u
-meas tran rise_v find v(inp) when v(out)=$threshold rise=1 from=70u
-meas tran fall_v find v(inp) when v(out)=$threshold fall=1 from=90u
-meas tran reference find v(inn) at=90u
+if $search = 1
+  tran 20n 85u 0 5n
+  meas tran done_v find v(done) at=54.9u
+  echo phase $temperature $level done $&done_v
+  set from_rise = 61u
+  set from_fall = 73u
+else
+  tran 20n 26.5u 0 3n
+  meas tran loaded_v find v(done) at=2.9u
+  echo phase $temperature $level loaded $&loaded_v
+  set from_rise = 2.5u
+  set from_fall = 14.5u
+end
+
+* A trip outside the triangle leaves its measure failed, and a failed measure
+* keeps its old value, so both start at zero and zero fails the run.
+let rise_v = 0
+let fall_v = 0
+meas tran rise_v find v(inp) when v(out)=$threshold rise=1 from=$from_rise
+meas tran fall_v find v(inp) when v(out)=$threshold fall=1 from=$from_fall
+if (rise_v = 0) | (fall_v = 0)
+  echo drift: error: out does not both rise and fall on the triangle at $temperature C and $level V
+  quit 1
+end
+meas tran reference find v(inn) at=$from_fall
+meas tran hysteresis_v find v(code_hyst) at=$from_rise
 let offset = 500 * (rise_v + fall_v) - 1000 * reference
-echo phase 27 1.2 done $&done_v
-echo phase 27 1.2 offset $&offset
+let hysteresis = 1000 * (rise_v - fall_v)
+echo phase $temperature $level offset $&offset
+echo phase $temperature $level hysteresis $&hysteresis
+echo phase $temperature $level enable $&hysteresis_v
 let reference_width = @n.xdut.xbias.xmref.nsg13_lv_nmos[w]
-echo phase 27 1.2 width $&reference_width
-meas tran bias_v find v(xdut.vbn) at=50u
-echo phase 27 1.2 vbn $&bias_v
+echo phase $temperature $level width $&reference_width
+meas tran bias_v find v(xdut.vbn) at=20u
+echo phase $temperature $level vbn $&bias_v
 
 * stored code, read from the bridges' outputs
 let last = length(v(code0)) - 1
-let c0 = v(code0)[last] gt 0.6
-let c1 = v(code1)[last] gt 0.6
-let c2 = v(code2)[last] gt 0.6
-let c3 = v(code3)[last] gt 0.6
-let c4 = v(code4)[last] gt 0.6
-let c5 = v(code5)[last] gt 0.6
-let c6 = v(code6)[last] gt 0.6
+let c0 = v(code0)[last] gt half_level
+let c1 = v(code1)[last] gt half_level
+let c2 = v(code2)[last] gt half_level
+let c3 = v(code3)[last] gt half_level
+let c4 = v(code4)[last] gt half_level
+let c5 = v(code5)[last] gt half_level
+let c6 = v(code6)[last] gt half_level
 let code = (2 * c6 - 1) * (32 * c5 + 16 * c4 + 8 * c3 + 4 * c2 + 2 * c1 + c0)
 echo code = $&code
-alterparam b0=$&c0
-alterparam b1=$&c1
-alterparam b2=$&c2
-alterparam b3=$&c3
-alterparam b4=$&c4
-alterparam b5=$&c5
-alterparam b6=$&c6
-alterparam search=0
-
-* reset and load at each extreme
-foreach temperature -40 125
-  foreach level 1.08 1.32
-    alterparam supply=$level
-    reset
-    option temp=$temperature
-    tran 20n 60u 0 3n
-    let half_level = 0.5 * $level
-    set threshold = "$&half_level"
-    meas tran loaded_v find v(done) at=14.9u
-    meas tran rise_v find v(inp) when v(out)=$threshold rise=1 from=20u
-    meas tran fall_v find v(inp) when v(out)=$threshold fall=1 from=40u
-    meas tran reference find v(inn) at=40u
-    let offset = 500 * (rise_v + fall_v) - 1000 * reference
-    echo phase $temperature $level loaded $&loaded_v
-    echo phase $temperature $level offset $&offset
-    let reference_width = @n.xdut.xbias.xmref.nsg13_lv_nmos[w]
-    echo phase $temperature $level width $&reference_width
-    meas tran bias_v find v(xdut.vbn) at=50u
-    echo phase $temperature $level vbn $&bias_v
-  end
-end
+echo bits $&c6 $&c5 $&c4 $&c3 $&c2 $&c1 $&c0
 .endc
 .end

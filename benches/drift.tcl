@@ -1,57 +1,48 @@
-# drift: runs benches/drift.sp on the sample's netlist and prints the worst offset
+# drift: runs benches/drift.sp on the sample's netlist, once for the search and once for each extreme, and prints the worst offset
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib deck.tcl]
 
-proc fail {message} {
-    puts stderr "drift: $message"
-    exit 1
+if {[catch {deck::setup drift} setup]} { deck::fail $setup }
+
+# One run a phase, with the phase's supply, temperature and stored code. The
+# deck sets its own supply and temperature, so the header's are unused. Each
+# phase is a new ngspice run on the same netlist and seed, so it draws the
+# same mismatch sample, and its search model starts from the reset state, so
+# every output of the search reaches its bridge.
+proc run_phase {name temperature level search bits} {
+    global setup
+    lassign $bits b6 b5 b4 b3 b2 b1 b0
+    set replacements [list \
+        {^\.param supply=\S+ search=\S+$} ".param supply=$level search=$search" \
+        {^\.param b0=} ".param b0=$b0 b1=$b1 b2=$b2 b3=$b3 b4=$b4 b5=$b5 b6=$b6" \
+        {^set temperature = } "set temperature = $temperature" \
+        {^set level = } "set level = $level" \
+        {^set search = } "set search = $search"]
+    if {[catch {deck::run $setup $name $replacements 0} text]} { deck::fail $text }
+    return $text
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
-    if {![info exists env($name)]} { fail "$name is not set" }
-}
-set root [pwd]
-set folder $env(SIGNOFF_DIR)
-
-# Run deck: signoff's header and cells, then the bench with absolute paths.
-# The deck sets its own supply and temperature, so the header's are unused.
-set source [open [file join $root benches drift.sp]]
-set lines [split [read $source] "\n"]
-close $source
-set header [open $env(SIGNOFF_HEADER)]
-set header_text [read $header]
-close $header
-
-set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-set deck [open [file join $folder drift_run.sp] w]
-puts $deck [lindex $lines 0]
-puts $deck ".control\npre_osdi $osdi/psp103.osdi\npre_osdi $osdi/psp103_nqs.osdi\n.endc"
-foreach line [lrange [split $header_text "\n"] 1 end] {
-    if {![regexp {^\.temp } $line]} { puts $deck $line }
-}
-puts $deck ".include $env(SIGNOFF_NETLIST)"
-foreach line [lrange $lines 1 end] {
-    regsub {^\.include (\S+)} $line ".include [file join $root \\1]" line
-    set line [string map [list {$ROOT} $root] $line]
-    puts $deck $line
-}
-close $deck
-
-set log [file join $folder drift_run.log]
-if {[catch {exec ngspice -b [file join $folder drift_run.sp] > $log 2>@1} message]} {
-    fail "ngspice failed: $message"
-}
-
-# Phases: temperature, supply, then done or loaded level, offset and the
-# drawn width of the bias reference diode, which differs between samples
-set handle [open $log]
-set text [read $handle]
-close $handle
+# search at 27 C and 1.2 V, then the stored code at each extreme
 set search_phase {27 1.2}
 set held {{-40 1.08} {-40 1.32} {125 1.08} {125 1.32}}
-if {[catch {measure::drift_phases $text} phases]} { fail $phases }
-if {[catch {measure::drift_worst $phases $search_phase $held} result]} { fail $result }
+set text [run_phase search 27 1.2 1 {0 0 0 0 0 0 0}]
+if {![regexp -line {^code = (\S+)$} $text -> code]} { deck::fail "no code was printed" }
+if {![regexp -line {^bits ([01]) ([01]) ([01]) ([01]) ([01]) ([01]) ([01])$} $text -> b6 b5 b4 b3 b2 b1 b0]} {
+    deck::fail "no code bits were printed"
+}
+set all_text $text
+foreach phase $held {
+    lassign $phase temperature level
+    set name [string map {- m . p} "${temperature}_$level"]
+    append all_text "\n" [run_phase $name $temperature $level 0 [list $b6 $b5 $b4 $b3 $b2 $b1 $b0]]
+}
+
+# Phases: temperature, supply, then done or loaded level, offset, hysteresis,
+# hysteresis enable and the drawn width of the bias reference diode, which
+# differs between samples
+if {[catch {measure::drift_phases $all_text} phases]} { deck::fail $phases }
+if {[catch {measure::drift_worst $phases $search_phase $held} result]} { deck::fail $result }
 lassign $result worst
-if {![regexp -line {^code = (\S+)$} $text -> code]} { fail "no code was printed" }
 
 puts [format "offset_trimmed_mv = %.4f" [dict get $phases $search_phase offset]]
 foreach phase $held {
@@ -62,5 +53,7 @@ puts [format "offset_abs_mv = %.4f" $worst]
 puts "code = $code"
 foreach phase [concat [list $search_phase] $held] {
     lassign $phase temperature level
-    puts [format "vbn_%s_%s_v = %.4f" [string map {- m . p} $temperature] [string map {. p} $level] [dict get $phases $phase vbn]]
+    set label "[string map {- m . p} $temperature]_[string map {. p} $level]"
+    puts [format "vbn_%s_v = %.4f" $label [dict get $phases $phase vbn]]
+    puts [format "hysteresis_%s_mv = %.4f" $label [dict get $phases $phase hysteresis]]
 }

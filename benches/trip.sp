@@ -1,22 +1,22 @@
-* trip: hysteresis at code zero and both full-scale codes, trim range, from slow ramps
+* trip: hysteresis at code zero and both full-scale codes, trim range, from slow windows at the trips
 .include circuits/gorse_trip.sp
 .include benches/lib/harness.sp
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 bhalf=0 bhyst=0
-.param centre=0.3 span=0.015 window=0.010 lead=0 slow=100 fast=2000
-.param tfast={(span-window)/fast} tslow={(window+lead)/slow} tedge={(span-lead)/fast}
-.param a1={5u+tedge} a2={a1+tslow} a3={a2+tfast} a4={a3+tedge} a5={a4+tslow} a6={a5+tfast}
+.param centre=0.3 span=0.015 slow=100 fast=2000
+.param rise_low=0.3 rise_high=0.3 fall_high=0.3 fall_low=0.3
+.param bottom={centre-span} top={centre+span}
+.param a1={5u+(rise_low-bottom)/fast} a2={a1+(rise_high-rise_low)/slow} a3={a2+(top-rise_high)/fast}
+.param a4={a3+(top-fall_high)/fast} a5={a4+(fall_high-fall_low)/slow} a6={a5+(fall_low-bottom)/fast}
 
 vsupply vsup 0 {vdd}
 vinn inn_drive 0 0.3
 
 * A triangle 15 mV either side of the hysteresis-off trip, after 5 us at its
-* bottom. It crosses the 10 mV on either side of the trip at 0.1 mV/us, rising
-* above the trip and falling below it, and the rest at 2 mV/us, because the
-* gain stage's lag adds to the hysteresis in proportion to the rate. With lead
-* set, the slow parts start that far before the trip as well.
-vinp inp_drive 0 pwl(0 {centre-span} 5u {centre-span} {a1} {centre-lead} {a2} {centre+window}
-+ {a3} {centre+span} {a4} {centre+lead} {a5} {centre-window} {a6} {centre-span})
+* bottom. It crosses the window from rise_low to rise_high and the window from
+* fall_high to fall_low at the slow rate and the rest at 2 mV/us.
+vinp inp_drive 0 pwl(0 {bottom} 5u {bottom} {a1} {rise_low} {a2} {rise_high}
++ {a3} {top} {a4} {fall_high} {a5} {fall_low} {a6} {bottom})
 
 * code bits and hysteresis enable as logic levels
 vcode0 code0 0 {b0*vdd}
@@ -37,16 +37,15 @@ save v(out) v(vsup) v(inp) v(inn)
 
 * With hysteresis off the comparator has one state at every input, so a .dc
 * sweep finds its trip without crossing a fold. The hysteresis-on trips then
-* come from the triangle centred on that trip, which starts well below the
-* falling trip, so the latch state at the start is never in doubt. A trip
-* outside the slow part of the ramp would carry the stage's lag, so then the
-* triangle runs again with its slow parts across the 10 mV on both sides of
-* the trip (lead), where a part whose hysteresis-on trips lie on the wrong
-* side of the hysteresis-off trip is read too. A trip outside that fails the
-* run (window and margin as in .param window). A latch that has lost its
-* feedback switches at the same point both ways: its hysteresis is printed as
-* read, a figure near zero, and fails the row's lower limit.
-set window = 0.010
+* come from two triangles centred on that trip, each starting well below the
+* falling trip, so the latch state at the start is never in doubt. The first
+* runs at 2 mV/us throughout and finds both trips with the stage's lag in
+* them. The second crosses a window from 2.5 mV before to 0.3 mV past each of
+* those trips at 0.1 mV/us, where the lag no longer moves the reading, and
+* the rest at 2 mV/us. A trip in the first 0.5 mV of its window would still
+* carry the lag of the fast part, so it fails the run. A latch that has lost
+* its feedback switches at the same point both ways: its hysteresis is
+* printed as read, a figure near zero, and fails the row's lower limit.
 set margin = 0.0005
 
 * code zero with the half unit off, then -63 and +63 with the half unit
@@ -79,30 +78,40 @@ foreach code 0 -63 63
   alterparam centre = $&centre
   set centre_v = "$&centre"
 
-  * hysteresis-on trips from the triangle, then from the triangle with 10 mV
-  * lead if a trip lies outside the slow parts
+  * fast triangle, then slow windows at the trips that it found
   alterparam bhyst=1
-  foreach lead_mv 0 10
-    if $lead_mv = 0
-      alterparam lead = 0
+  foreach pass 1 2
+    if $pass = 1
+      alterparam slow = 2000
+      alterparam rise_low = $centre_v
+      alterparam rise_high = $centre_v
+      alterparam fall_high = $centre_v
+      alterparam fall_low = $centre_v
+      let length = 5e-6 + 4 * 0.015 / 2000
     else
-      alterparam lead = 0.010
+      * Vectors belong to the plot of the transient that made them, so the
+      * window edges are kept as variables for the checks after the next one.
+      let rise_low = rise - 0.0025
+      let rise_high = rise + 0.0003
+      let fall_high = fall + 0.0025
+      let fall_low = fall - 0.0003
+      set rise_low = "$&rise_low"
+      set rise_high = "$&rise_high"
+      set fall_high = "$&fall_high"
+      set fall_low = "$&fall_low"
+      alterparam slow = 100
+      alterparam rise_low = $rise_low
+      alterparam rise_high = $rise_high
+      alterparam fall_high = $fall_high
+      alterparam fall_low = $fall_low
+      let length = 5e-6 + 4 * 0.015 / 2000 + (rise_high - rise_low + fall_high - fall_low) * (1 / 100 - 1 / 2000)
     end
     reset
-    * Steps of at most 5 ns: with ngspice's own limit of 20 ns, the simulator
-    * stops at a Schmitt edge of the gain stage in some runs
+    * Steps of at most 5 ns: with ngspice's own limit, the simulator stops at
+    * a Schmitt edge of the gain stage while hysteresis-on trips are read
     * (gain_stage-schmitt-timestep note).
-    if $lead_mv = 0
-      tran 20n 225u 0 5n
-    else
-      tran 20n 425u 0 5n
-    end
-    let lead = $lead_mv / 1000
-    let rise_low = $centre_v - lead + $margin
-    let rise_high = $centre_v + $window - $margin
-    let fall_low = $centre_v - $window + $margin
-    let fall_high = $centre_v + lead - $margin
-    let top = $centre_v + $window + $margin
+    tran 20n $&length 0 5n
+    let top = $centre_v + 0.015 - $margin
     let rise = 0
     let fall = 0
     meas tran turn when v(inp)=$&top rise=1 from=5u
@@ -110,19 +119,20 @@ foreach code 0 -63 63
     meas tran fall find v(inp) when v(out)=$threshold fall=1 from=$&turn
     meas tran reference find v(inn) at=$&turn
     if (rise = 0) | (fall = 0)
-      echo trip: error: out does not both rise and fall on the triangle with $lead_mv mV lead at code $code
+      echo trip: error: out does not both rise and fall on triangle $pass at code $code
       quit 1
     end
-    let rise_inside = (rise gt rise_low) & (rise lt rise_high)
-    let fall_inside = (fall gt fall_low) & (fall lt fall_high)
-    if (rise_inside = 1) & (fall_inside = 1)
-      break
-    end
-    if $lead_mv = 10
-      echo trip: error: a trip lies outside the slow ramps of the triangle with 10 mV lead at code $code, rising $&rise V, falling $&fall V
-      quit 1
-    end
-    echo code $code a trip lies outside the slow ramp, rising $&rise V, falling $&fall V, so the triangle runs again with 10 mV lead
+    echo code $code triangle $pass, rising $&rise V, falling $&fall V
+  end
+  let rise_start = $rise_low + $margin
+  let fall_start = $fall_high - $margin
+  let rise_end = $rise_high
+  let fall_end = $fall_low
+  let rise_inside = (rise gt rise_start) & (rise lt rise_end)
+  let fall_inside = (fall lt fall_start) & (fall gt fall_end)
+  if (rise_inside = 0) | (fall_inside = 0)
+    echo trip: error: a trip lies outside its slow window at code $code, rising $&rise V, falling $&fall V
+    quit 1
   end
   let hysteresis = 1000 * (rise - fall)
   let midpoint = 500 * (rise + fall) - 1000 * reference

@@ -417,3 +417,70 @@ sign-off run at commit 1bcc042.
      - The bench starts its sweep with out low, the one state at its
        first point (doc/notes/loop-operating-point.md).
      - ``make crossings``
+
+Review of the drawn core
+------------------------
+
+The drawn core was read with its extracted netlist and a whole sign-off
+run on the clean clone of commit bfea7f4 (R20 to R22). The fourth row was
+found while the transients were shortened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 33 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R20
+     - Hysteresis over mismatch is read only at 27 C and near code zero,
+       so a sample held at +63 at slow_hot could sit about 2 sigma under
+       16 mV.
+     - low
+     - No change to the rows. The slices did not change, so the
+       hysteresis was not re-centred. The drift bench now prints each
+       sample's hysteresis at its own code at the four extremes of
+       supply and temperature (hysteresis_*_mv), which gives that spread.
+     - hysteresis at three codes and five corners; hysteresis_mismatch;
+       the drift bench's hysteresis figures
+   * - R21
+     - The simulator stop is numerical and sets the cost of sign-off.
+     - high
+     - Found and not removed. Voltage probes on every node show the
+       Newton iteration of a 100 ns step running away across the
+       comparator's fold until the models return NaN, after which no
+       smaller step converges (doc/notes/gain_stage-schmitt-timestep.md).
+       The bench reference as a PMOS mirror, the slices switched at
+       their gates, 20 fF on the trigger's inner nodes and the bias
+       without its rhigh filters each left 8 to 14 of 48 uncapped trim
+       runs stopping. The caps stay only on the transients that read
+       hysteresis-on trips and on the searches, which are now short.
+     - every trim, drift and trip run of the sign-off run
+   * - R22
+     - Hysteresis-on trips are read at a rate that only the hysteresis
+       needs.
+     - medium
+     - The trim and trip benches find both trips on a 2 mV/us triangle,
+       then read them in 0.1 mV/us windows of 2.8 mV placed at those
+       trips. The drift bench reads midpoints only and runs at 2 mV/us
+       over 12 mV either side. The new readings agree with the capped
+       ones on the 16 slow_cold samples (doc/notes/ramp-rate.md).
+     - offset_trimmed; hysteresis_mismatch; hysteresis; ramp-rate note
+   * - C11
+     - The drift bench read its four extreme phases with hysteresis off.
+       After a reset inside one ngspice run the search model keeps its
+       state, and hyst_en, high before and after, makes no event, so its
+       bridge stayed at 0 V while done and the code reached theirs. The
+       extreme offsets were hysteresis-off trips, up to the midpoint
+       shift away from the specification's midpoint.
+     - high
+     - Each phase is now a new ngspice run on the same netlist and seed
+       (the same mismatch sample, checked by the reference diode's drawn
+       width), whose search model starts from its reset state. The bench
+       prints each phase's hysteresis enable, and the drift measurement
+       fails a phase read with it below half the supply. The trim
+       bench's window pass on the loaded code runs the same way.
+     - offset_over_temperature; tests/measure_test.tcl
+       (drift_hysteresis_off)

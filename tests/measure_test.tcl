@@ -84,12 +84,15 @@ check_error table_short {measure::read_table [file join $cases table_short_row.t
 check_error table_no_header {measure::read_table [file join $cases table_no_header.txt]} "*no header*"
 
 # Drift phases: the worst held-code offset, in either order, and bad logs
-proc drift_log {name} {
+proc case_text {name} {
     global cases
-    set handle [open [file join $cases drift_log_$name.txt]]
+    set handle [open [file join $cases $name.txt]]
     set text [read $handle]
     close $handle
     return $text
+}
+proc drift_log {name} {
+    return [case_text drift_log_$name]
 }
 set held {{-40 1.08} {-40 1.32} {125 1.08} {125 1.32}}
 set reversed [lreverse $held]
@@ -102,9 +105,26 @@ check_error drift_other_sample {measure::drift_worst [measure::drift_phases [dri
 check_error drift_garbled {measure::drift_phases [drift_log garbled]} "*unparsed*"
 check_error drift_missing {measure::drift_worst [measure::drift_phases [drift_log missing]] {27 1.2} $held} "*gave no offset*"
 check_error drift_not_loaded {measure::drift_worst [measure::drift_phases [drift_log not_loaded]] {27 1.2} $held} "*did not load*"
+check_error drift_hysteresis_off {measure::drift_worst [measure::drift_phases [drift_log hysteresis_off]] {27 1.2} $held} "*hysteresis off*"
 check_error drift_ngspice_error {measure::drift_phases "phase 27 1.2 done 1.2\nError: no such vector out"} "*ngspice reported*"
 check_error drift_stopped {measure::drift_phases "phase 27 1.2 done 1.2\n Reference value :  4.9e-05doAnalyses: TRAN:  Timestep too small; time = 5.02613e-05\nphase 125 1.32 offset -0.08"} "*ngspice reported*"
 check_error drift_aborted {measure::drift_phases "phase 27 1.2 done 1.2\ntran simulation(s) aborted\nphase 125 1.32 offset -0.08"} "*ngspice reported*"
+
+# Trim passes: the figures from both passes, both signs, and bad logs
+set search [measure::pass_values [case_text trim_search_good] search]
+set window [measure::pass_values [case_text trim_window_good] window]
+check trim_bits {dict get $search bits} {1 0 0 0 1 0 1}
+check trim_offset {dict get [measure::trim_figures $search $window] offset_mv} -0.20875
+check trim_offset_abs {dict get [measure::trim_figures $search $window] offset_abs_mv} 0.20875
+check trim_shift {dict get [measure::trim_figures $search $window] midpoint_shift_mv} 0.1765
+check trim_hysteresis {dict get [measure::trim_figures $search $window] hysteresis_mv} 10.7195
+set positive [measure::pass_values [case_text trim_window_positive] window]
+check trim_offset_abs_positive {dict get [measure::trim_figures $search $positive] offset_abs_mv} 0.41
+check trim_shift_positive {dict get [measure::trim_figures $search $positive] midpoint_shift_mv} 0.44225
+check_error trim_garbled {measure::pass_values [case_text trim_search_garbled] search} "*unparsed*"
+check_error trim_missing {measure::trim_figures $search [measure::pass_values [case_text trim_window_missing] window]} "*no midpoint_on*"
+check_error trim_bench_error {measure::pass_values [case_text trim_search_error] search} "*reported*"
+check_error trim_stopped {measure::pass_values "window midpoint_on 0.1\ndoAnalyses: TRAN:  Timestep too small; time = 5.0e-05" window} "*reported*"
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

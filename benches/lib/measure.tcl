@@ -203,14 +203,18 @@ proc measure::drift_phases {text} {
 }
 
 # Worst absolute offset over the held-code phases, after checking that every
-# phase ran the search phase's mismatch sample and finished its search or load.
-# Returns the worst value and the phase it came from.
+# phase ran the search phase's mismatch sample, finished its search or load
+# and read its trips with hysteresis enabled (the enable above half the
+# phase's supply). Returns the worst value and the phase it came from.
 proc measure::drift_worst {phases search_phase held_phases} {
     foreach phase [concat [list $search_phase] $held_phases] {
-        foreach kind {offset width} {
+        foreach kind {offset width enable} {
             if {![dict exists $phases $phase $kind]} {
                 error "measure: phase $phase gave no $kind"
             }
+        }
+        if {[dict get $phases $phase enable] < 0.5 * [lindex $phase 1]} {
+            error "measure: phase $phase read its trips with hysteresis off"
         }
     }
     if {![dict exists $phases $search_phase done] || [dict get $phases $search_phase done] < 0.5} {
@@ -229,4 +233,47 @@ proc measure::drift_worst {phases search_phase held_phases} {
     }
     lassign [worst $offsets] value index
     return [list $value [lindex $held_phases $index]]
+}
+
+# Trim passes
+
+# Reads the "PASS KIND VALUE ..." lines of one trim pass log. Returns a dict
+# of kind to the list of values. Fails on an ngspice error line, a transient
+# that stopped before its end, a bench error, or a value that is not a number.
+proc measure::pass_values {text pass} {
+    set values {}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|no such vector|simulation interrupted|timestep too small|simulation\(s\) aborted|^trim: error} $line]} {
+            error "measure: ngspice reported '$line'"
+        }
+        if {[string match "$pass *" $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            set numbers [lrange $words 2 end]
+            if {[llength $words] < 3} {
+                error "measure: unparsed $pass line '$line'"
+            }
+            foreach number $numbers {
+                if {![string is double -strict $number]} {
+                    error "measure: unparsed $pass line '$line'"
+                }
+            }
+            dict set values [lindex $words 1] $numbers
+        }
+    }
+    return $values
+}
+
+# The trim bench's figures from its two passes: the hysteresis-on midpoint of
+# the window pass, its magnitude, its distance from the search pass's
+# hysteresis-off midpoint, and the hysteresis, all in mV.
+proc measure::trim_figures {search window} {
+    foreach {values kinds} [list $search {midpoint_off} $window {midpoint_on hysteresis}] {
+        foreach kind $kinds {
+            if {![dict exists $values $kind]} { error "measure: no $kind was printed" }
+        }
+    }
+    set on [dict get $window midpoint_on]
+    set off [dict get $search midpoint_off]
+    return [dict create offset_mv $on offset_abs_mv [expr {abs($on)}] \
+        midpoint_shift_mv [expr {abs($on - $off)}] hysteresis_mv [dict get $window hysteresis]]
 }

@@ -152,7 +152,7 @@ set trim_out [file join $output trim]
 # signoff sim exits non-zero when a row misses, so only the codes decide
 catch {exec signoff sim signoff/gorse_trip.toml trim --corner typical --samples 16 -j 2 --out $trim_out 2>@1}
 set codes {}
-foreach log [lsort [glob -nocomplain [file join $trim_out spec trim * run.log]]] {
+foreach log [lsort [glob -nocomplain [file join $trim_out spec trim * command.log]]] {
     set channel [open $log]
     set text [read $channel]
     close $channel

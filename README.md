@@ -55,7 +55,7 @@ The figures come from the whole run of `signoff run signoff/gorse_trip.toml` ins
 
 The drawn core has its own configuration, `signoff run signoff/core.toml` (commit a12b84d): zero DRC errors with the kit's deck, an LVS match, half_unit_ratio 0.493 to 0.524 over the five corners and both sign sides on the extracted core, and the planted layout fault caught by LVS. It ends SIGNOFF PASS.
 
-The model, logic and flow rows are not measured yet, because those parts are not built. The trim and trip benches cap ngspice's time step at 5 ns and the drift bench at 3 ns, because with its own limit of 20 ns the simulator stopped at edges of the gain stage's Schmitt trigger ("timestep too small", doc/design_review.rst, C1). The hysteresis-on midpoint sits up to 0.66 mV from the hysteresis-off trip, against a budget of 0.3 mV that three slice changes showed out of reach with this latch (C3). `make crossings` met every row it reads at the four crossings of the specification's ranges (doc/notes/crossings.md).
+The model, logic and flow rows are not measured yet, because those parts are not built. The trim and trip benches cap ngspice's time step at 5 ns, and the drift bench at 5 ns in its search and 3 ns at the extremes, because without the cap the Newton iteration of a large step runs away across the comparator's fold where a ramp reads a hysteresis-on trip, and the run stops (doc/notes/gain_stage-schmitt-timestep.md, design review R21). The benches are paced so that those transients are short: each finds its trips at 2 mV/us and reads them in 0.1 mV/us windows placed there (R22). The trim and drift benches run each pass in its own ngspice run on the sample's netlist, because inside one run the search model's hysteresis enable never reached its bridge after a reset (C11). The hysteresis-on midpoint sits up to 0.66 mV from the hysteresis-off trip, against a budget of 0.3 mV that three slice changes showed out of reach with this latch (C3). `make crossings` met every row it reads at the four crossings of the specification's ranges (doc/notes/crossings.md).
 
 ## Set-up and use
 

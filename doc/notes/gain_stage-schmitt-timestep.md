@@ -30,8 +30,38 @@ Earlier copies ran on fast_cold with 10 or 20 seeds. abstol 1e-10 stopped 8 of 2
 
 A second transient inside the deck after a stop was tried on the trim bench. The second run finishes, but the log keeps the first run's "timestep too small", so signoff counts that run as failed. It is not used.
 
-## Fix
-The trim, trip and drift benches, whose stops left rows without a value, cap the time step at 5 ns (`tran 20n ... 0 5n`). The cost is time. One trim run at slow_cold takes 248 s instead of 88 s (3 ns takes 403 s). The function, startup, power and delay benches keep ngspice's own limit; none of their runs has stopped in a whole sign-off run. The cause in the model is not isolated, so a run that stops even at 5 ns stays possible and is failed as before. In the whole sign-off run at commit 051fccc every trim and trip run finished, and the drift run of typical sample 8 stopped at 50.3 us of its 125 C, 1.32 V phase.
+## Cause, seen in the Newton iterates
+A voltage probe written in Verilog-A (benches/probe/probe.va, no current, prints its node at every evaluation after a set time) was placed on all 82 circuit nodes of the stopping trip run at typical (code zero, the falling trip at 175 us, uncapped with a 100 ns print step). It shows what ngspice does not print:
 
-## The drift bench at 3 ns
-The stopped drift run (typical, sample 8) was run again from its own deck in the CI run at commit 953ca54, with one change each: steps of at most 4 ns, at most 3 ns, and 5 ns with `.option rshunt=1e12`. All three finished, with offsets within 0.0005 mV of each other in every phase (27 C, 1.2 V: -0.068 mV; 125 C, 1.32 V: -0.080 mV). The drift bench now caps the step at 3 ns, the limit with the most runs behind it (0 stops in the 65 scratch runs above and in this one). rshunt was not tried on the scratch deck, so one finishing run is all that stands behind it, and it is not used. The run at 3 ns took 6.7 minutes with eight simulations sharing the machine; the stopped run at 5 ns had taken 5 minutes in CI before it stopped. In the CI run of commit 913462b all 48 drift runs finished at 3 ns; sample 8 of typical gave the same offsets as its own deck above, and the 48 runs took about 60 minutes of that run on eight cores.
+- The last accepted point is 174.986 us, with outg rising slowly through the trigger's input threshold and win_b just leaving the rail (1.1979 V). The next step is tried at 100 ns.
+- In the first seven Newton iterations of that step outg swings between 0.76 and 0.83 V and ia between 0.314 and 0.320 V without converging. The solution that the step needs lies past the trigger's fold, and at 100 ns the node capacitances (C/h of about 0.2 uS on outg) are far below the loop's transconductances.
+- The eighth iterate jumps to outg -4.0 V, schmitt_n 5.0 V and win_b 2.6 V, and within the iteration limit every node of the gain stage, the core and the bias reaches 1e9 to 1e15 V. There the models return NaN.
+- ngspice then retries with smaller steps, but each retry starts from that NaN solution, so no step converges and the run ends at a step of 1e-19 s ("cause unrecorded", or "trouble with node vdd", the first node of a NaN solution).
+
+So the stop is a Newton iteration that crosses the comparator's fold in one large step and runs away, because the kit's compiled PSP carries no step limiting, and it becomes fatal because the runaway reaches NaN. It happens where the input drives the latch slowly into its fold, that is on the slow ramps that read hysteresis-on trips, and rarely elsewhere. Of the 52 stops in the 199 uncapped trim runs of the attempts below, 47 came on the slow parts of the hysteresis-on triangle, three in the search (43 to 49 us), one on a fast part and one on the hysteresis-off triangle.
+
+## Attempts at the cause
+Each candidate was judged on 48 uncapped trim runs (tt, ss and ff, 16 samples each, 27 C, 1.2 V, extracted core, 100 ns print step, `signoff sim ... trim` on a scratch copy) and on the trip bench at the five corners (nominal, three codes each), both as they stood at commit bfea7f4 apart from the change named.
+
+| Change | Trim runs that stop | Trip runs that stop |
+|---|---|---|
+| none | 11 of 48 | 4 of 5 |
+| bench reference made a PMOS mirror output from vdd (2 uA into a 16 um by 4 um diode), so it cannot rise above vdd | 14 of 48 | 4 of 5 |
+| each slice switched off at its gate (a transmission gate from g and a pull-down to vss) instead of at its source, so no slice node floats | 3 of the first 7, and four runs past 7 minutes each, so the sweep was ended | 5 of 5 |
+| 20 fF on each inner node of the trigger | 8 of 48 (none of the 11 that stopped before) | 3 of 5 |
+| the bias's two rhigh filter resistors left out (vbn and vcg straight from the reference stack), because their r3_cmc model warned of voltages beyond vmax before six stops | 11 of 48 | 4 of 5, with the PMOS reference as well |
+
+Further single changes, on the trip bench only: the edge MOS capacitors replaced by 10 fF capacitors (3 of 5), 5 fF on each slice source (4 of 5), 100 fF on the trigger's inner nodes and the select lines (2 of 5), the same and 100 fF on outg (1 of 5), the trigger and select inverter at 2 um length with those capacitors (1 of 5), the trigger driven through an inverter from outg (1 of 5), that with 20 fF (1 of 5), 100 fF (2 of 5) or 0.5 um devices (3 of 5), and, as diagnostics only, `rshunt` of 1 Gohm (4 of 4 stopping corners) and 1 Tohm (3 of 4). Each change moves which runs stop, as it moves the steps, and none removes the stops. With the slow parts at 1 mV/us instead of 0.1 mV/us the trip bench stopped 0 of 5 times, at 2 mV/us 1 of 5. The drift bench at ngspice's own 20 ns limit (no cap, 48 runs) stopped once, in the search of typical sample 12 at 48.1 us.
+
+The analysis agrees with these results. For a 100 ns step to stay well conditioned across the fold, C/h would have to exceed the loop's transconductance of 10 to 100 uS, which needs picofarads on every node of the trigger and the select lines. Slowing the trigger enough for the step control to follow it would take the same. The causes named in the design review (a floating slice source, the bench reference's compliance, the trigger's small inner nodes, the edge capacitors) each change the odds but are not the cause.
+
+## Where the caps stand
+Three recorded attempts and the further changes above did not remove the stop, so the caps stay where a run crosses the fold: the transients that read hysteresis-on trips, and the trim and drift searches, which stopped three times in the 199 runs. The benches are paced instead, so that the capped transients are short (ramp-rate and signoff-cost notes):
+
+| Bench | Cap | Transients |
+|---|---|---|
+| trim | 5 ns | search with a 2 mV/us hysteresis-on triangle and a 1 mV/us hysteresis-off triangle (117.5 us), then a second run on the loaded code with 0.1 mV/us windows of 2.8 mV at the two trips (about 86 us) |
+| drift | 5 ns in the search, 3 ns at the extremes | search with a 2 mV/us triangle (85 us), then one run of 26.5 us at each extreme |
+| trip | 5 ns | at each code a 2 mV/us triangle (35 us), then 0.1 mV/us windows of 2.8 mV at its trips (about 88 us) |
+
+The function, startup, power and delay benches step their inputs and keep ngspice's own limit. None of their runs has stopped.

@@ -21,3 +21,19 @@ The trim and trip benches now cross the 10 mV either side of the hysteresis-off 
 ## Check at half rate
 
 The trim bench was run again with the slow part at 0.05 mV/us instead of 0.1 mV/us (scratch copy of the deck at commit 96d99ca with `slow=50` and a longer transient, `signoff sim` at typical with 16 mismatch samples, extracted core), against the whole sign-off run at the same commit. On the 15 samples that ran both times, offset_mv moved by +0.001 to +0.002 mV and hysteresis_mv by -0.034 to -0.038 mV, both under 0.05 mV, and every sample found the same code. Sample 5 stopped at a Schmitt edge in the slower run (gain_stage-schmitt-timestep note). The trip bench uses the same slow ramp and was not run at half rate. Its hysteresis-off trip comes from a .dc sweep and needs no such check.
+
+## Paced readings
+
+The trim, trip and drift benches now read each figure at the rate that it needs, so that the transients that must keep a step cap are short (gain_stage-schmitt-timestep note). The trim and trip benches find both hysteresis-on trips on a triangle at 2 mV/us, then cross a window from 2.5 mV before to 0.3 mV past each of those trips at 0.1 mV/us, the rate checked above. A trip in the first 0.5 mV of its window fails the run. In the trim bench the window pass is a second ngspice run on the loaded code (same netlist and seed, so the same mismatch sample), and its hysteresis-off triangle spans 5 mV either side of 0.3 V instead of 20 mV. The drift bench reads midpoints only and keeps 2 mV/us, over 12 mV either side of 0.3 V instead of 20 mV.
+
+The new benches were run against the capped ones on the same 16 samples at slow_cold (27 C, 1.2 V, extracted core, `signoff sim ... --corner slow_cold --samples 16`). The capped ones are the benches of commit bfea7f4, the drift bench cut after its search phase, because its extreme phases read hysteresis-off trips there (design review, C11).
+
+| Bench | Figure | Largest change over the 16 samples |
+|---|---|---|
+| trim | offset_mv | 0.0007 mV |
+| trim | hysteresis_mv | 0.0003 mV |
+| trim | midpoint_shift_mv | 0.0021 mV, from the narrower hysteresis-off triangle |
+| trim | code | none |
+| drift | offset at 27 C and 1.2 V | 0.0008 mV |
+
+The 2 mV/us trips lead the windowed ones by 0.39 to 0.54 mV on these samples (the lag of each trip), and by up to 1.15 mV in the trip bench at fast_hot, inside the 2 mV that the window allows. At the extremes the drift bench now reads hysteresis-on midpoints, with 9.3 to 15.1 mV of hysteresis over the 16 slow_cold samples. The worst of them, sample 7 at 125 C and 1.32 V, gave -1.971 mV, against 1.97 mV read with hysteresis off in the CI run of commit 913462b.
