@@ -324,7 +324,9 @@ sign-off run at commit 1bcc042.
        That run finished from its own deck at 4 ns and at 3 ns, so the
        drift bench now caps the step at 3 ns. In the CI run of commit
        913462b all 48 drift runs finished, and offset_over_temperature
-       was met with at most 1.97 mV (slow_cold, sample 7).
+       was met with at most 1.97 mV (slow_cold, sample 7). The cause was
+       found later, and the caps now stand only where they are needed
+       (R21 below).
      - every trim and drift sample and the trip bench at every corner
        and crossing
    * - C2
@@ -423,7 +425,8 @@ Review of the drawn core
 
 The drawn core was read with its extracted netlist and a whole sign-off
 run on the clean clone of commit bfea7f4 (R20 to R22). The fourth row was
-found while the transients were shortened.
+found while the transients were shortened. Figures named "CI run" in this
+table come from the CI run of commit d3d92bc.
 
 .. list-table::
    :header-rows: 1
@@ -452,12 +455,13 @@ found while the transients were shortened.
        Newton iteration of a 100 ns step running away across the
        comparator's fold until the models return NaN, after which no
        smaller step converges (doc/notes/gain_stage-schmitt-timestep.md).
-       The bench reference as a PMOS mirror, the slices switched at
-       their gates, 20 fF on the trigger's inner nodes and the bias
-       without its rhigh filters each left 8 to 14 of 48 uncapped trim
-       runs stopping. The caps stay only on the transients that read
+       The bench reference as a PMOS mirror, 20 fF on the trigger's
+       inner nodes and the bias without its rhigh filters each left 8 to
+       14 of 48 uncapped trim runs stopping, and the slices switched at
+       their gates 3 of the first 7. The caps stay only on the transients that read
        hysteresis-on trips and on the searches, which are now short.
-     - every trim, drift and trip run of the sign-off run
+     - every trim, drift and trip run of the sign-off run (CI run of
+       commit d3d92bc: none stopped)
    * - R22
      - Hysteresis-on trips are read at a rate that only the hysteresis
        needs.

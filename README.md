@@ -32,30 +32,30 @@ The input stage is the asymmetric PMOS pair on a folded low-voltage current mirr
 
 ## Results
 
-The figures come from the whole run of `signoff run signoff/gorse_trip.toml` inside the CI run of commit 913462b (`.ci/run` on a clean clone, 2026-12-26). That run simulates the core (input stage and trim DAC) from its drawn and extracted layout, and the bias, gain stage and output buffer from their schematics. The loop and floor benches place the input stage and trim DAC on their own and so run them from the schematic, with the extracted wire loads. Mismatch rows give the worst of their samples. The rows that are not met are listed, with their figures and reasons, in `signoff/pending`.
+The figures come from the whole run of `signoff run signoff/gorse_trip.toml` inside the CI run of commit d3d92bc (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 53 min 57 s of wall time on eight cores). That run simulates the core (input stage and trim DAC) from its drawn and extracted layout, and the bias, gain stage and output buffer from their schematics. The loop and floor benches place the input stage and trim DAC on their own and so run them from the schematic, with the extracted wire loads. Mismatch rows give the worst of their samples. The rows that are not met are listed, with their figures and reasons, in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | function_typical | 0 wrong decisions | 0 | typical | function | met |
 | function | 0 wrong decisions | 0 | all five corners | function | met |
 | startup | 0 wrong decisions | 0 | all five corners | startup | met |
-| offset_trimmed | at most 1 mV | 0.68 mV | slow_cold, 27 C, 1.2 V, sample 2 of 16 | trim | met |
-| offset_over_temperature | at most 3 mV | 1.97 mV | slow_cold, sample 7 of 16 (code -15), 125 C, 1.32 V | drift | met |
-| trim_range_up | at least 16 mV | 18.7 mV | fast_cold | trip | met |
-| trim_range_down | at least 16 mV | 26.5 mV | slow_cold | trip | met |
-| hysteresis | 6 to 16 mV | 6.8 to 14.8 mV | fast_cold (code -63) to slow_hot (code +63) | trip | met |
-| delay | at most 150 ns | 58.4 ns | slow_hot, code -63 | delay | met |
-| loop_phase_margin | at least 55 deg | 75.2 deg | slow_hot, code -63 | loop | met |
+| offset_trimmed | at most 1 mV | 0.679 mV | slow_cold, 27 C, 1.2 V, sample 2 of 16 | trim | met |
+| offset_over_temperature | at most 3 mV | 1.971 mV | slow_cold, sample 7 of 16 (code -15), 125 C, 1.32 V | drift | met |
+| trim_range_up | at least 16 mV | 18.73 mV | fast_cold | trip | met |
+| trim_range_down | at least 16 mV | 26.54 mV | slow_cold | trip | met |
+| hysteresis | 6 to 16 mV | 6.82 to 14.79 mV | fast_cold (code -63) to slow_hot (code +63) | trip | met |
+| delay | at most 150 ns | 58.4 ns | slow_hot | delay | met |
+| loop_phase_margin | at least 55 deg | 75.2 deg | slow_hot | loop | met |
 | power | at most 48 uW | 37.9 uW | typical | power | met |
-| hysteresis_mismatch (project row) | 6 to 16 mV | 9.50 to 11.55 mV | fast_hot to slow_cold, 27 C, 1.2 V | trim | met |
+| hysteresis_mismatch (project row) | 6 to 16 mV | 9.51 to 11.55 mV | fast_hot sample 3 to slow_cold sample 5, 27 C, 1.2 V | trim | met |
 | floor_phase_margin (project row) | at least 55 deg | 58.1 deg | slow_hot | floor | met |
 | startup_bias (project row) | 0.9 to 1.1 uA | 0.998 to 1.009 uA | all five corners | startup | met |
 | delay_stretch | at most 80 ns | 58.4 ns | slow_hot | delay | met (stretch) |
-| offset_over_temperature_stretch | at most 1.5 mV | 1.97 mV | slow_cold, sample 7 | drift | missed (stretch), 4 of 48 samples over |
+| offset_over_temperature_stretch | at most 1.5 mV | 1.971 mV | slow_cold, sample 7 | drift | missed (stretch), 3 of 48 samples over |
 
-The drawn core has its own configuration, `signoff run signoff/core.toml` (commit a12b84d): zero DRC errors with the kit's deck, an LVS match, half_unit_ratio 0.493 to 0.524 over the five corners and both sign sides on the extracted core, and the planted layout fault caught by LVS. It ends SIGNOFF PASS.
+The drawn core has its own configuration, `signoff run signoff/core.toml` (the same CI run): zero DRC errors with the kit's deck, an LVS match, half_unit_ratio 0.493 to 0.524 over the five corners and both sign sides on the extracted core, and the planted layout fault caught by LVS. It ends SIGNOFF PASS. In the same run both planted circuit faults of signoff/gorse_trip.toml were caught: the steering fault on the function row and the slice fault on the hysteresis row.
 
-The model, logic and flow rows are not measured yet, because those parts are not built. The trim and trip benches cap ngspice's time step at 5 ns, and the drift bench at 5 ns in its search and 3 ns at the extremes, because without the cap the Newton iteration of a large step runs away across the comparator's fold where a ramp reads a hysteresis-on trip, and the run stops (doc/notes/gain_stage-schmitt-timestep.md, design review R21). The benches are paced so that those transients are short: each finds its trips at 2 mV/us and reads them in 0.1 mV/us windows placed there (R22). The trim and drift benches run each pass in its own ngspice run on the sample's netlist, because inside one run the search model's hysteresis enable never reached its bridge after a reset (C11). The hysteresis-on midpoint sits up to 0.66 mV from the hysteresis-off trip, against a budget of 0.3 mV that three slice changes showed out of reach with this latch (C3). `make crossings` met every row it reads at the four crossings of the specification's ranges (doc/notes/crossings.md).
+The model, logic and flow rows are not measured yet, because those parts are not built. The trim and trip benches cap ngspice's time step at 5 ns, and the drift bench at 5 ns in its search and 3 ns at the extremes, because without the cap the Newton iteration of a large step runs away across the comparator's fold where a ramp reads a hysteresis-on trip, and the run stops (doc/notes/gain_stage-schmitt-timestep.md, design review R21). The benches are paced so that those transients are short: each finds its trips at 2 mV/us and reads them in 0.1 mV/us windows placed there (R22). The trim and drift benches run each pass in its own ngspice run on the sample's netlist, because inside one run the search model's hysteresis enable never reached its bridge after a reset (C11). The hysteresis-on midpoint sits up to 0.66 mV from the hysteresis-off trip (slow_cold, sample 2), against a budget of 0.3 mV that three slice changes showed out of reach with this latch (C3). Some benches still take an operating point from ngspice's transient fallback (doc/notes/operating-point-fallbacks.md). The sign-off run costs 354 CPU-minutes, against a budget of 190 (doc/notes/signoff-cost.md). `make crossings` met every row it reads at the four crossings of the specification's ranges (doc/notes/crossings.md).
 
 ## Set-up and use
 

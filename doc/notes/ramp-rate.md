@@ -36,4 +36,4 @@ The new benches were run against the capped ones on the same 16 samples at slow_
 | trim | code | none |
 | drift | offset at 27 C and 1.2 V | 0.0008 mV |
 
-The 2 mV/us trips lead the windowed ones by 0.39 to 0.54 mV on these samples (the lag of each trip), and by up to 1.15 mV in the trip bench at fast_hot, inside the 2 mV that the window allows. At the extremes the drift bench now reads hysteresis-on midpoints, with 9.3 to 15.1 mV of hysteresis over the 16 slow_cold samples. The worst of them, sample 7 at 125 C and 1.32 V, gave -1.971 mV, against 1.97 mV read with hysteresis off in the CI run of commit 913462b.
+The 2 mV/us trips lie 0.39 to 0.54 mV past the windowed ones on these samples (the lag of each trip), and up to 1.15 mV past them in the trip bench at fast_hot, code -63, inside the 2 mV that the window allows. At the extremes the drift bench now reads hysteresis-on midpoints, with 9.3 to 15.1 mV of hysteresis over the 16 slow_cold samples. The worst of them, sample 7 at 125 C and 1.32 V, gave -1.971 mV, against 1.97 mV read with hysteresis off in the CI run of commit 913462b.
