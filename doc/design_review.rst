@@ -461,7 +461,9 @@ table come from the CI run of commit d3d92bc.
        their gates 3 of the first 7. The caps stay only on the transients that read
        hysteresis-on trips and on the searches, which are now short.
      - every trim, drift and trip run of the sign-off run (CI run of
-       commit d3d92bc: none stopped)
+       commit d3d92bc: none stopped); a second draw of samples
+       (``--seed 2``): all 48 drift runs finished, and one of 48 trim
+       runs stopped in its window pass at 5 ns, so the stop stays open
    * - R22
      - Hysteresis-on trips are read at a rate that only the hysteresis
        needs.
