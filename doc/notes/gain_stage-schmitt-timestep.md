@@ -66,4 +66,4 @@ Three recorded attempts and the further changes above did not remove the stop, s
 
 The function, startup, power and delay benches step their inputs and keep ngspice's own limit. None of their runs has stopped.
 
-In the CI run of commit d3d92bc no trim, trip or drift run stopped. A second draw of the mismatch samples (`signoff sim signoff/gorse_trip.toml trim drift --seed 2`, same tree) finished all 48 drift runs (offset_over_temperature at most 2.27 mV, slow_cold) and 47 of 48 trim runs (offset_trimmed at most 0.75 mV). The window pass of fast_hot sample 20010 stopped at 33.0 us, at its rising trip in the slow window, with the 5 ns cap. So 5 ns is not enough in every run either, and the stop stays open (signoff/pending, simulator_stop). The sign-off's seeds are fixed, so its own runs repeat.
+In the CI run of commit d3d92bc no trim, trip or drift run stopped. A second draw of the mismatch samples (`signoff sim signoff/gorse_trip.toml trim drift --seed 2` on commit 7271333, extracted core) finished all 48 drift runs (offset_over_temperature at most 2.27 mV, slow_cold) and 47 of 48 trim runs (offset_trimmed at most 0.75 mV). The window pass of fast_hot sample 20010 stopped at 33.0 us, at its rising trip in the slow window, with the 5 ns cap. So 5 ns is not enough in every run either, and the stop stays open (signoff/pending, simulator_stop). The sign-off's seeds are fixed, so its own runs repeat.
