@@ -58,11 +58,19 @@ proc deck::run {setup name replacements keep_temperature} {
     }
     close $deck
     set log [file join $folder [dict get $setup bench]_$name.log]
-    if {[catch {exec ngspice -b $deck_name > $log 2>@1} message]} {
-        error "ngspice failed in the $name run: $message"
-    }
+    set status [catch {exec ngspice -b $deck_name > $log 2>@1} message]
     set handle [open $log]
     set text [read $handle]
     close $handle
+
+    # The bench's own error line, or the simulator's stop, says more than the
+    # exit status, so it goes into the message.
+    if {$status} {
+        set reason $message
+        if {[regexp -line {^\S+: error: .*$|^.*Timestep too small.*$} $text line]} {
+            set reason $line
+        }
+        error "ngspice failed in the $name run: $reason"
+    }
     return $text
 }
